@@ -1,0 +1,34 @@
+* core: balanced first-order all-pass, two quads, four cap_cmim, OTA and CMFB
+
+.subckt core inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa
+
+* Summing nodes: sumn collects inp and outp and goes to the OTA's inverting
+* input, sump collects inn and outn and goes to the non-inverting one.
+
+* input quad, control reversed; the pair on vctrln (vc1 here) is the wider one
+xmrc_in inp inn sumn sump vctrln vctrlp vssa mrc w1=3.72u w2=3.7u
+
+* feedback quad, control direct; the pair on vctrln (vc2 here) is the wider one
+xmrc_fb outp outn sumn sump vctrlp vctrln vssa mrc w1=3.7u w2=3.72u
+
+* C2 = 5.0 pF sets f90 = G / (2 pi C2) with the quads' K
+xc2p outp sumn cap_cmim w=57.7u l=57.7u
+xc2n outn sump cap_cmim w=57.7u l=57.7u
+
+* C1 = C2 + 4 K Vov / omega_t (0.3 pF at 10 MHz) cancels the OTA's flat
+* high-frequency loss, which acts as extra C2
+xc1p inp sumn cap_cmim w=59.4u l=59.4u
+xc1n inn sump cap_cmim w=59.4u l=59.4u
+
+xota sump sumn outp outn cmfb ib_ota pd vdda vssa ota
+xcmfb outp outn vcm cmfb ib_cmfb pd vdda vssa cmfb
+
+* wire loads until the core is drawn
+xwsump sump vssa cparasitic c=30f
+xwsumn sumn vssa cparasitic c=30f
+xwoutp outp vssa cparasitic c=40f
+xwoutn outn vssa cparasitic c=40f
+xwinp  inp  vssa cparasitic c=40f
+xwinn  inn  vssa cparasitic c=40f
+
+.ends core
