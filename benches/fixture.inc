@@ -1,0 +1,23 @@
+* EPIQR bench fixture: supplies, 100 Ohm sources, 1 pF loads, control
+* The deck drives srcp, srcn, pd and cmp_en and may alter vd (volts).
+
+.param vd=0.1265
+.param vmean=2.6
+
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vvssa vssa 0 0
+
+vctrlp vctrlp 0 {vmean+vd/2}
+vctrln vctrln 0 {vmean-vd/2}
+
+rsrcp srcp inp 100
+rsrcn srcn inn 100
+
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+xdut inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa epiqr
+
+.include cells/core.sp
+.include cells/epiqr.sp

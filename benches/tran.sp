@@ -1,0 +1,65 @@
+EPIQR whole circuit, 1 Vpp at 20 kHz, power-down released during the tone
+.include benches/fixture.inc
+
+.param ftone=20k
+.param trelease=50u
+.param pdinit=1
+
+vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0.25 {ftone})
+vsrcn srcn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.25 {ftone})
+vpd pd 0 pwl(0 {pdinit*vdd} {trelease} {pdinit*vdd} {trelease+10n} 0)
+vcmp_en cmp_en 0 0
+
+.control
+* Vd for f90 = 20 kHz, by secant steps on the AC phase with pd low. f90
+* is nearly proportional to Vd - V0, so three steps are plenty.
+alterparam pdinit = 0
+let target = 20e3
+let vda = 0.1
+let vdb = 0.16
+let fa = 0
+let fb = 0
+let step = 0
+while step lt 5
+  if step eq 0
+    alterparam vd = $&vda
+  else
+    alterparam vd = $&vdb
+  end
+  reset
+  ac dec 40 1k 200k
+  let phdeg = 180/pi*cph((v(outp)-v(outn))/(v(inp)-v(inn)))
+  let f90 = -1
+  meas ac f90 when phdeg=-90
+  if f90 le 0
+    echo "error: no 90-degree crossing in the control search"
+    quit 1
+  end
+  if step eq 0
+    let fa = f90
+  else
+    let fb = f90
+    let vdnext = vdb + (target - fb)*(vdb - vda)/(fb - fa)
+    let vda = vdb
+    let fa = fb
+    let vdb = vdnext
+  end
+  let step = step + 1
+end
+let vd_mv = 1000*vda
+let f90_khz = fa/1000
+echo "vd_20k_mv = $&vd_mv"
+echo "f90_set_khz = $&f90_khz"
+
+* tone with the release of pd; phase is read in the post script
+alterparam vd = $&vda
+alterparam pdinit = 1
+reset
+tran 20n 350u 0 100n
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat vin vout pd
+.endc
+.end
