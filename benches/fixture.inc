@@ -3,16 +3,17 @@
 
 .param vd=0.1265
 .param vmean=2.6
+.param rsrc=100
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vvssa vssa 0 0
 
-vctrlp vctrlp 0 {vmean+vd/2}
-vctrln vctrln 0 {vmean-vd/2}
+vctrlp vctrlp 0 dc {vmean+vd/2} pwl(0 {vmean+vd/2} 1 {vmean+vd/2})
+vctrln vctrln 0 dc {vmean-vd/2} pwl(0 {vmean-vd/2} 1 {vmean-vd/2})
 
-rsrcp srcp inp 100
-rsrcn srcn inn 100
+rsrcp srcp inp {rsrc}
+rsrcn srcn inn {rsrc}
 
 cloadp outp 0 1p
 cloadn outn 0 1p

@@ -21,7 +21,7 @@ def run_dir(arguments=None):
     return Path(os.environ.get("SIGNOFF_DIR") or ".")
 
 
-def read(path, names):
+def read(path, names, scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -35,8 +35,8 @@ def read(path, names):
 
     # header
     header_line, header = lines[0]
-    if header[0] != "time":
-        raise WaveError(f"{path}:{header_line}: first column is '{header[0]}', expected 'time'")
+    if header[0] != scale:
+        raise WaveError(f"{path}:{header_line}: first column is '{header[0]}', expected '{scale}'")
     for name in names:
         if name not in header:
             raise WaveError(f"{path}: no column '{name}' (has {' '.join(header)})")
@@ -61,9 +61,9 @@ def read(path, names):
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         first = int(np.argmax(steps <= 0)) + 1
-        raise WaveError(f"{path}:{lines[1 + first][0]}: time does not increase")
+        raise WaveError(f"{path}:{lines[1 + first][0]}: {scale} does not increase")
 
-    return {name: data[:, header.index(name)] for name in ["time", *names]}
+    return {name: data[:, header.index(name)] for name in [scale, *names]}
 
 
 def crossings(time, values, level=0.0):

@@ -1,0 +1,28 @@
+# EPIQR: benches, sweep and tests
+
+PYTHON ?= python3
+CONFIG := signoff/epiqr.toml
+CORNER ?= tt
+BENCHES := ac thd tran supply stab bias testmode
+
+.PHONY: setup sweep test signoff $(BENCHES)
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# phase and gain against frequency over the VCTRL range, schematic at tt
+sweep: build/.setup
+	$(PYTHON) benches/sweep.py --run-dir build/sweep --png doc/sweep.png
+
+test: build/.setup
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner while designing: make tran CORNER=ss_hot
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG) -j 8

@@ -1,0 +1,65 @@
+OTA open-loop gain with the core's quads and capacitors as load
+
+.include cells/core.sp
+
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vpd pd 0 0
+vcm vcm 0 0.9
+vcp vctrlp 0 2.62
+vcn vctrln 0 2.58
+iota ib_ota 0 2.5u
+icmfb ib_cmfb 0 2.5u
+
+vinp sp 0 0.9
+vinn sn 0 0.9
+rsp sp inp 100
+rsn sn inn 100
+clp outp 0 1p
+cln outn 0 1p
+
+xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core probe=1
+
+* The core loop stays closed for the operating point. The series sources put
+* the test signal on the OTA gates, and the gain is taken from gate to output,
+* which holds whatever the rest of the loop does.
+vtp xcore.gatep xcore.sump dc 0 ac 0.5
+vtn xcore.gaten xcore.sumn dc 0 ac 0.5 180
+vcmfb xcore.cmfb xcore.cmfb_gate 0
+
+* Nodesets on every OTA and CMFB node. At Vd = 40 mV the loop's DC feedback
+* is only 1/110 and Newton otherwise leaves its basin and falls back to a
+* transient operating point, which the all-pass time constant leaves unsettled.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sump)=0.9 v(xcore.sumn)=0.9
+.nodeset v(xcore.gatep)=0.9 v(xcore.gaten)=0.9 v(xcore.cmfb)=0.9 v(xcore.cmfb_gate)=0.9
+.nodeset v(xcore.xota.foldp)=0.43 v(xcore.xota.foldn)=0.43 v(xcore.xota.tail)=1.53
+.nodeset v(xcore.xota.o1p)={vdd-0.7} v(xcore.xota.o1n)={vdd-0.7}
+.nodeset v(xcore.xota.midp)={vdd-0.7} v(xcore.xota.midn)={vdd-0.7}
+.nodeset v(xcore.xota.loadp)={vdd-0.31} v(xcore.xota.loadn)={vdd-0.31}
+.nodeset v(xcore.xota.nbias)=0.88 v(xcore.xota.ncas)=1.18 v(xcore.xota.pcas)={vdd-1.15}
+.nodeset v(ib_ota)={vdd-0.95} v(ib_cmfb)={vdd-0.95}
+.nodeset v(xcore.xcmfb.sense)=0.9 v(xcore.xcmfb.tail)=1.63 v(xcore.xcmfb.dump)=0.9
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+* the OTA input pins carry the offset, since the loop nulls its output
+let offset = 1000*(v(xcore.gatep) - v(xcore.gaten))
+echo "ota_offset_mv = $&offset"
+let out_cm = (v(outp) + v(outn))/2
+echo "ota_out_cm_v = $&out_cm"
+ac dec 20 0.01 1g
+let gain = (v(outp) - v(outn))/(v(xcore.gatep) - v(xcore.gaten))
+let gain_db = db(gain)
+let gain_ph = 180/pi*cph(gain)
+meas ac a0 find gain_db at=1
+meas ac ugf when gain_db=0
+meas ac ph_ugf find gain_ph when gain_db=0
+let ugf_mhz = ugf/1e6
+let pm = 180 + ph_ugf
+echo "ota_dc_gain_db = $&a0"
+echo "ota_ugf_mhz = $&ugf_mhz"
+echo "ota_pm_deg = $&pm"
+.endc
+.end

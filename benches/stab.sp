@@ -1,0 +1,119 @@
+EPIQR core loop stability, differential and common-mode loop gain
+
+.include cells/core.sp
+
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vpd pd 0 0
+vcm vcm 0 0.9
+vcp vctrlp 0 2.62
+vcn vctrln 0 2.58
+iota ib_ota 0 2.5u
+icmfb ib_cmfb 0 2.5u
+
+vinp sp 0 dc 0.9 ac 0
+vinn sn 0 dc 0.9 ac 0 180
+rsp sp inp 100
+rsn sn inn 100
+clp outp 0 1p
+cln outn 0 1p
+
+xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core probe=1
+
+* Middlebrook double injection at the OTA gates (differential) and at the gates of the CMFB sinks (common mode)
+vdmp xcore.gatep xcore.sump dc 0 ac 0
+vdmn xcore.gaten xcore.sumn dc 0 ac 0 180
+idmp 0 xcore.gatep dc 0 ac 0
+idmn 0 xcore.gaten dc 0 ac 0 180
+vcmi xcore.cmfb_gate xcore.cmfb dc 0 ac 0
+icmi 0 xcore.cmfb_gate dc 0 ac 0
+
+* Nodesets on every OTA and CMFB node. At Vd = 40 mV the loop's DC feedback
+* is only 1/110 and Newton otherwise leaves its basin and falls back to a
+* transient operating point, which the all-pass time constant leaves unsettled.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sump)=0.9 v(xcore.sumn)=0.9
+.nodeset v(xcore.gatep)=0.9 v(xcore.gaten)=0.9 v(xcore.cmfb)=0.9 v(xcore.cmfb_gate)=0.9
+.nodeset v(xcore.xota.foldp)=0.43 v(xcore.xota.foldn)=0.43 v(xcore.xota.tail)=1.53
+.nodeset v(xcore.xota.o1p)={vdd-0.7} v(xcore.xota.o1n)={vdd-0.7}
+.nodeset v(xcore.xota.midp)={vdd-0.7} v(xcore.xota.midn)={vdd-0.7}
+.nodeset v(xcore.xota.loadp)={vdd-0.31} v(xcore.xota.loadn)={vdd-0.31}
+.nodeset v(xcore.xota.nbias)=0.88 v(xcore.xota.ncas)=1.18 v(xcore.xota.pcas)={vdd-1.15}
+.nodeset v(ib_ota)={vdd-0.95} v(ib_cmfb)={vdd-0.95}
+.nodeset v(xcore.xcmfb.sense)=0.9 v(xcore.xcmfb.tail)=1.63 v(xcore.xcmfb.dump)=0.9
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+foreach vd 0.04 0.4
+  let vp = 2.6 + $vd/2
+  let vn = 2.6 - $vd/2
+  alter @vcp[dc] = vp
+  alter @vcn[dc] = vn
+
+  * closed-loop response for f90
+  alter @vinp[acmag] = 0.5
+  alter @vinn[acmag] = 0.5
+  ac dec 50 100 1meg
+  let h = (v(outp) - v(outn))/(v(inp) - v(inn))
+  let hph = 180/pi*cph(h)
+  meas ac f90 when hph=-90
+  set hplot = $curplot
+  alter @vinp[acmag] = 0
+  alter @vinn[acmag] = 0
+
+  * differential loop, voltage then current injection
+  alter @vdmp[acmag] = 0.5
+  alter @vdmn[acmag] = 0.5
+  ac dec 50 10 1g
+  let tv = -(v(xcore.sump) - v(xcore.sumn))/(v(xcore.gatep) - v(xcore.gaten))
+  set tvplot = $curplot
+  alter @vdmp[acmag] = 0
+  alter @vdmn[acmag] = 0
+  alter @idmp[acmag] = 0.5
+  alter @idmn[acmag] = 0.5
+  ac dec 50 10 1g
+  let ix = i(vdmp) - i(vdmn)
+  let ti = ix/(1 - ix)
+  let tv = {$tvplot}.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc_dm when tdb=0
+  meas ac ph_dm find tph when tdb=0
+  let pm_dm = 180 + ph_dm
+  echo "pm_dm_deg = $&pm_dm"
+  let fc_dm_mhz = fc_dm/1e6
+  echo "fc_dm_mhz = $&fc_dm_mhz"
+  if $vd < 0.1
+    let f_low = 0.1*{$hplot}.f90
+    meas ac lg_low find tdb at=f_low
+    echo "loopgain_dm_db_0p1f90 = $&lg_low"
+  end
+  alter @idmp[acmag] = 0
+  alter @idmn[acmag] = 0
+
+  * common-mode loop, voltage then current injection
+  alter @vcmi[acmag] = 1
+  ac dec 50 10 1g
+  let tv = -v(xcore.cmfb)/v(xcore.cmfb_gate)
+  set tvplot = $curplot
+  alter @vcmi[acmag] = 0
+  alter @icmi[acmag] = 1
+  ac dec 50 10 1g
+  let ix = i(vcmi)
+  let ti = ix/(1 - ix)
+  let tv = {$tvplot}.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc_cm when tdb=0
+  meas ac ph_cm find tph when tdb=0
+  let pm_cm = 180 + ph_cm
+  echo "pm_cm_deg = $&pm_cm"
+  let fc_cm_mhz = fc_cm/1e6
+  echo "fc_cm_mhz = $&fc_cm_mhz"
+  alter @icmi[acmag] = 0
+end
+.endc
+.end
