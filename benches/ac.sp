@@ -6,6 +6,11 @@ vsrcn srcn 0 dc 0.9 ac 0.5 180
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 
+* A 1 TOhm shunt on every node helps the operating point converge. At
+* ss_cold and Vd = 400 mV ngspice still falls back to a transient operating
+* point, which settles to the same offset as the other settings.
+.option rshunt=1e12
+
 .control
 let sel = 0
 foreach vdv 0.04 0.1265 0.4
@@ -19,8 +24,11 @@ foreach vdv 0.04 0.1265 0.4
   if sel eq 3
     set tag = hi
   end
-  alterparam vd = $vdv
-  reset
+  * alter without reset, so each operating point starts from the last one
+  let vctrl_p = 2.6 + $vdv/2
+  let vctrl_n = 2.6 - $vdv/2
+  alter @vctrlp[dc] = vctrl_p
+  alter @vctrln[dc] = vctrl_n
 
   op
   let offset_mv = 1000*(v(outp)-v(outn))

@@ -39,7 +39,11 @@ while step lt 5
     let fa = f90
   else
     let fb = f90
-    let vdnext = vdb + (target - fb)*(vdb - vda)/(fb - fa)
+    let vdnext = vdb
+    * stop moving once within 1 Hz, which also keeps fb - fa away from zero
+    if abs(fb - target) gt 1
+      let vdnext = vdb + (target - fb)*(vdb - vda)/(fb - fa)
+    end
     let vda = vdb
     let fa = fb
     let vdb = vdnext

@@ -21,3 +21,7 @@ The first two-stage comparator took 86 ns to rise and 116 ns to fall at tt, beca
 ## THD floor of linear resampling
 
 Resampling the adaptive-step transient onto a uniform grid by linear interpolation left a distortion floor near -66 dBc, too close to the -55 dBc stretch row. benches/thd.py resamples with a cubic and drops samples closer than a tenth of the mean step, which brings the floor below -95 dBc at 33 points a period.
+
+## Operating point lost at Vd = 40 mV and at ss_cold
+
+At Vd = 40 mV the loop's DC feedback is only 1/110, and in some mismatch samples Newton left its basin and ngspice fell back to a transient operating point without an error, which gave output offsets such as -7.2 mV against a true 0.55 mV. At ss_cold and Vd = 400 mV the ac deck stopped with "Transient op failed, timestep too small". The fixture now carries nodesets on every OTA, CMFB and bias node, the ac deck steps the control with `alter` and no `reset`, so that each operating point starts from the last, and it adds a 1 TOhm shunt to every node. At ss_cold and Vd = 400 mV the gmin and source stepping still fail and the transient operating point is used; it gives an offset of 7e-6 mV and the same response as its neighbours. The root cause is not yet found.
