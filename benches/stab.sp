@@ -1,15 +1,15 @@
-EPIQR core loop stability, differential and common-mode loop gain
+EPIQR loop stability, differential and common-mode loop gain in the closed loop
 
 .include cells/core.sp
+.include cells/epiqr.sp
 
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vssa vssa 0 0
 vpd pd 0 0
-vcm vcm 0 0.9
+vcmp_en cmp_en 0 0
 vcp vctrlp 0 2.62
 vcn vctrln 0 2.58
-iota ib_ota 0 2.5u
-icmfb ib_cmfb 0 2.5u
 
 vinp sp 0 dc 0.9 ac 0
 vinn sn 0 dc 0.9 ac 0 180
@@ -18,28 +18,28 @@ rsn sn inn 100
 clp outp 0 1p
 cln outn 0 1p
 
-xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core probe=1
+xdut inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa epiqr probe=1
 
 * Middlebrook double injection at the OTA gates (differential) and at the gates of the CMFB sinks (common mode)
-vdmp xcore.gatep xcore.sump dc 0 ac 0
-vdmn xcore.gaten xcore.sumn dc 0 ac 0 180
-idmp 0 xcore.gatep dc 0 ac 0
-idmn 0 xcore.gaten dc 0 ac 0 180
-vcmi xcore.cmfb_gate xcore.cmfb dc 0 ac 0
-icmi 0 xcore.cmfb_gate dc 0 ac 0
+vdmp xdut.xcore.gatep xdut.xcore.sump dc 0 ac 0
+vdmn xdut.xcore.gaten xdut.xcore.sumn dc 0 ac 0 180
+idmp 0 xdut.xcore.gatep dc 0 ac 0
+idmn 0 xdut.xcore.gaten dc 0 ac 0 180
+vcmi xdut.xcore.cmfb_gate xdut.xcore.cmfb dc 0 ac 0
+icmi 0 xdut.xcore.cmfb_gate dc 0 ac 0
 
 * Nodesets on every OTA and CMFB node. At Vd = 40 mV the loop's DC feedback
 * is only 1/110 and Newton otherwise leaves its basin and falls back to a
 * transient operating point, which the all-pass time constant leaves unsettled.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sump)=0.9 v(xcore.sumn)=0.9
-.nodeset v(xcore.gatep)=0.9 v(xcore.gaten)=0.9 v(xcore.cmfb)=0.9 v(xcore.cmfb_gate)=0.9
-.nodeset v(xcore.xota.foldp)=0.43 v(xcore.xota.foldn)=0.43 v(xcore.xota.tail)=1.53
-.nodeset v(xcore.xota.o1p)={vdd-0.7} v(xcore.xota.o1n)={vdd-0.7}
-.nodeset v(xcore.xota.midp)={vdd-0.7} v(xcore.xota.midn)={vdd-0.7}
-.nodeset v(xcore.xota.loadp)={vdd-0.31} v(xcore.xota.loadn)={vdd-0.31}
-.nodeset v(xcore.xota.nbias)=0.88 v(xcore.xota.ncas)=1.18 v(xcore.xota.pcas)={vdd-1.15}
-.nodeset v(ib_ota)={vdd-0.95} v(ib_cmfb)={vdd-0.95}
-.nodeset v(xcore.xcmfb.sense)=0.9 v(xcore.xcmfb.tail)=1.63 v(xcore.xcmfb.dump)=0.9
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.sump)=0.9 v(xdut.xcore.sumn)=0.9
+.nodeset v(xdut.xcore.gatep)=0.9 v(xdut.xcore.gaten)=0.9 v(xdut.xcore.cmfb)=0.9 v(xdut.xcore.cmfb_gate)=0.9
+.nodeset v(xdut.xcore.xota.foldp)=0.43 v(xdut.xcore.xota.foldn)=0.43 v(xdut.xcore.xota.tail)=1.53
+.nodeset v(xdut.xcore.xota.o1p)={vdd-0.7} v(xdut.xcore.xota.o1n)={vdd-0.7}
+.nodeset v(xdut.xcore.xota.midp)={vdd-0.7} v(xdut.xcore.xota.midn)={vdd-0.7}
+.nodeset v(xdut.xcore.xota.loadp)={vdd-0.31} v(xdut.xcore.xota.loadn)={vdd-0.31}
+.nodeset v(xdut.xcore.xota.nbias)=0.88 v(xdut.xcore.xota.ncas)=1.18 v(xdut.xcore.xota.pcas)={vdd-1.15}
+.nodeset v(xdut.ib_ota)={vdd-0.95} v(xdut.ib_cmfb)={vdd-0.95}
+.nodeset v(xdut.xcore.xcmfb.sense)=0.9 v(xdut.xcore.xcmfb.tail)=1.63 v(xdut.xcore.xcmfb.dump)=0.9
 
 .option method=gear reltol=1e-4
 .control
@@ -66,7 +66,7 @@ foreach vd 0.04 0.4
   alter @vdmp[acmag] = 0.5
   alter @vdmn[acmag] = 0.5
   ac dec 50 10 1g
-  let tv = -(v(xcore.sump) - v(xcore.sumn))/(v(xcore.gatep) - v(xcore.gaten))
+  let tv = -(v(xdut.xcore.sump) - v(xdut.xcore.sumn))/(v(xdut.xcore.gatep) - v(xdut.xcore.gaten))
   set tvplot = $curplot
   alter @vdmp[acmag] = 0
   alter @vdmn[acmag] = 0
@@ -96,7 +96,7 @@ foreach vd 0.04 0.4
   * common-mode loop, voltage then current injection
   alter @vcmi[acmag] = 1
   ac dec 50 10 1g
-  let tv = -v(xcore.cmfb)/v(xcore.cmfb_gate)
+  let tv = -v(xdut.xcore.cmfb)/v(xdut.xcore.cmfb_gate)
   set tvplot = $curplot
   alter @vcmi[acmag] = 0
   alter @icmi[acmag] = 1

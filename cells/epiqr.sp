@@ -1,8 +1,9 @@
 * epiqr: top level, core with bias and the two test-mode comparators
 
-.subckt epiqr inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa
+.subckt epiqr inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa probe=0
 
-xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core
+* probe=1 opens the loops for the stability bench only (see core)
+xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core probe={probe}
 xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm pd cmp_en vdda vssa bias
 
 * comparators run only in test mode and never in power-down
