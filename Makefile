@@ -4,8 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/epiqr.toml
 CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode
+REVIEW := quad source reverse ota_loaded core_check
 
-.PHONY: setup sweep test signoff $(BENCHES)
+.PHONY: setup sweep test signoff $(BENCHES) $(REVIEW)
 
 setup: build/.setup
 
@@ -26,3 +27,7 @@ $(BENCHES):
 
 signoff:
 	signoff run $(CONFIG) -j 8
+
+# design-review runs outside CI: make quad CORNER=ss_hot
+$(REVIEW):
+	signoff sim benches/review.toml $@ --corner $(CORNER)

@@ -47,8 +47,8 @@ From `signoff run signoff/epiqr.toml` on 2026-12-24 (its spec/table.md), on the 
 | wake-up | at most 100 us | 37.7 us | ss_cold | schematic |
 | active supply current | at most 120 uA | 92.3 uA | tt | schematic |
 | power-down current at 85 C (stretch) | at most 20 nA | 3.84 nA | ff_cold | schematic |
-| OTA loop phase margin | at least 55 deg | 72.1 deg | ff_cold | schematic |
-| CMFB loop phase margin | at least 55 deg | 74.6 deg | ff_cold | schematic |
+| OTA loop phase margin | at least 55 deg | 72.2 deg | ff_cold | schematic |
+| CMFB loop phase margin | at least 55 deg | 74.0 deg | ff_cold | schematic |
 | bias start-up | at most 20 us | 0.19 us | ss_cold | schematic |
 | comparator and XOR phase at 40 kHz | at most 3 deg | 0.00 deg | tt | schematic |
 | model against transistors on f90 | at most 4 % | not built | | |

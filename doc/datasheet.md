@@ -56,8 +56,8 @@ From `signoff run signoff/epiqr.toml` on 2026-12-24, schematic, at tt (3.3 V, 27
 | wake-up | pd release to phase within 2 deg | 37.7 us | 37.7 us (ss_cold) | at most 100 us |
 | supply current | active, comparators off | 92.3 uA | | at most 120 uA |
 | supply current | power-down, 85 C | | 3.84 nA (ff_cold) | at most 20 nA (stretch) |
-| OTA loop phase margin | VCTRL = 40 and 400 mV | 74.4 deg | 72.1 deg (ff_cold) | at least 55 deg |
-| CMFB loop phase margin | VCTRL = 40 and 400 mV | 76.5 deg | 74.6 deg (ff_cold) | at least 55 deg |
+| OTA loop phase margin | VCTRL = 40 and 400 mV | 74.3 deg | 72.2 deg (ff_cold) | at least 55 deg |
+| CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.5 deg | 74.0 deg (ff_cold) | at least 55 deg |
 | bias start-up | pd release and 1 ms supply ramp | 0.17 us | 0.19 us (ss_cold) | at most 20 us |
 | test-mode phase error | comparators and XOR, 40 kHz | 0.00 deg | | at most 3 deg |
 
