@@ -6,9 +6,8 @@ vsrcn srcn 0 dc 0.9 ac 0.5 180
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 
-* A 1 TOhm shunt on every node helps the operating point converge. At
-* ss_cold and Vd = 400 mV ngspice still falls back to a transient operating
-* point, which settles to the same offset as the other settings.
+* Without a 1 TOhm shunt on every node the operating point at ss_cold and
+* Vd = 400 mV needs ngspice's transient fallback.
 .option rshunt=1e12
 
 .control

@@ -41,7 +41,7 @@ icmi 0 xdut.xcore.cmfb_gate dc 0 ac 0
 .nodeset v(xdut.ib_ota)={vdd-0.95} v(xdut.ib_cmfb)={vdd-0.95}
 .nodeset v(xdut.xcore.xcmfb.sense)=0.9 v(xdut.xcore.xcmfb.tail)=1.63 v(xdut.xcore.xcmfb.dump)=0.9
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set num_threads=1
 op

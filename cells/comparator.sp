@@ -31,13 +31,14 @@ xmp_out out stage3 vddd vddd sg13_hv_pmos w=4u l=0.5u ng=1
 xmn_out out stage3 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 
 * enable
-* Off pulls the reference and mirror gates to vdda and stage2 to vssa, which
-* stops every branch and holds out low.
+* Off pulls the reference and mirror gates to vdda and the tail and stage2
+* to vssa, which stops every branch, holds every node and holds out low.
 xmp_eninv en_b en vdda vdda sg13_hv_pmos w=0.6u l=0.5u ng=1
 xmn_eninv en_b en vssa vssa sg13_hv_nmos w=0.3u l=0.5u ng=1
 xmp_offref ib en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xmp_offturn turn en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xmn_offstage2 stage2 en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
+xmn_offtail tail en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1   $ a floating tail stalled the operating point
 
 * wire loads
 xwinp inp vssa cparasitic c=10f
