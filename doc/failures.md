@@ -26,4 +26,4 @@ Resampling the adaptive-step transient onto a uniform grid by linear interpolati
 
 At Vd = 40 mV the loop's DC feedback is only 1/110, and in some mismatch samples Newton left its basin and ngspice fell back to a transient operating point without an error, which gave output offsets such as -7.2 mV against a true 0.55 mV. The benches now carry nodesets on every OTA, CMFB and bias node, and the ac deck steps the control with `alter` and no `reset`, so that each operating point starts from the last.
 
-At ss_cold the ac, thd and stab decks still fell back to a transient operating point, and the ac deck once stopped with "Transient op failed, timestep too small" and NaN on every node. The cause was the disabled comparator: with en low its tail node was held by nothing but leakage. The comparator now pulls its tail to vssa when off, which removed the fallback from thd. The ac deck also needs a 1 TOhm shunt on every node (`.option rshunt`) at ss_cold and Vd = 400 mV, and the stab deck converges with ngspice's default reltol but not with reltol = 1e-4. Each run log is checked for "Transient op started".
+At ss_cold the ac, thd and stab decks still fell back to a transient operating point, and the ac deck once stopped with "Transient op failed, timestep too small" and NaN on every node. The cause was the disabled comparator: with en low its tail node was held by nothing but leakage. The comparator now pulls its tail to vssa when off, which removed the fallback from thd. The ac deck also needs a 1 TOhm shunt on every node (`.option rshunt`) at ss_cold and Vd = 400 mV, and the stab deck converges with ngspice's default reltol but not with reltol = 1e-4. The sign-off run notes every bench whose operating point needed the fallback.
