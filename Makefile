@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/epiqr.toml
 CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode
-REVIEW := quad source reverse ota_loaded core_check
+REVIEW := quad source reverse ota_loaded core_check comparator_check
 
 .PHONY: setup sweep test signoff $(BENCHES) $(REVIEW)
 

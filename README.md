@@ -46,7 +46,7 @@ From `signoff run signoff/epiqr.toml` on 2026-12-24 (its spec/table.md), on the 
 | phase error at 20 kHz, every corner | at most 2 deg | 0.95 deg | ss_cold | schematic |
 | wake-up | at most 100 us | 37.7 us | ss_cold | schematic |
 | active supply current | at most 120 uA | 92.3 uA | tt | schematic |
-| power-down current at 85 C (stretch) | at most 20 nA | 3.84 nA | ff_cold | schematic |
+| power-down current at 85 C (stretch) | at most 20 nA | 3.92 nA | ff_cold | schematic |
 | OTA loop phase margin | at least 55 deg | 72.2 deg | ff_cold | schematic |
 | CMFB loop phase margin | at least 55 deg | 74.0 deg | ff_cold | schematic |
 | bias start-up | at most 20 us | 0.19 us | ss_cold | schematic |

@@ -55,7 +55,7 @@ From `signoff run signoff/epiqr.toml` on 2026-12-24, schematic, at tt (3.3 V, 27
 | phase error | 1 Vpp at 20 kHz, VCTRL set for 20 kHz | 0.63 deg | 0.95 deg (ss_cold) | at most 2 deg |
 | wake-up | pd release to phase within 2 deg | 37.7 us | 37.7 us (ss_cold) | at most 100 us |
 | supply current | active, comparators off | 92.3 uA | | at most 120 uA |
-| supply current | power-down, 85 C | | 3.84 nA (ff_cold) | at most 20 nA (stretch) |
+| supply current | power-down, 85 C | | 3.92 nA (ff_cold) | at most 20 nA (stretch) |
 | OTA loop phase margin | VCTRL = 40 and 400 mV | 74.3 deg | 72.2 deg (ff_cold) | at least 55 deg |
 | CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.5 deg | 74.0 deg (ff_cold) | at least 55 deg |
 | bias start-up | pd release and 1 ms supply ramp | 0.17 us | 0.19 us (ss_cold) | at most 20 us |
