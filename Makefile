@@ -26,7 +26,7 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff:
-	signoff run $(CONFIG) -j 8
+	signoff run $(CONFIG) -j $(shell nproc)
 
 # design-review runs outside CI: make quad CORNER=ss_hot
 $(REVIEW):
