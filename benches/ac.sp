@@ -6,10 +6,6 @@ vsrcn srcn 0 dc 0.9 ac 0.5 180
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 
-* Without a 1 TOhm shunt on every node the operating point at ss_cold and
-* Vd = 400 mV needs ngspice's transient fallback.
-.option rshunt=1e12
-
 .control
 let sel = 0
 foreach vdv 0.04 0.1265 0.4

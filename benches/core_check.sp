@@ -20,10 +20,10 @@ rsn sn inn 100
 clp outp 0 1p
 cln outn 0 1p
 
-xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core
+xcore inp inn outp outn vctrlp vctrln sump sumn sump sumn cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
 
 * nodesets on every OTA and CMFB node, to keep Newton in its basin at Vd = 40 mV
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sump)=0.9 v(xcore.sumn)=0.9 v(xcore.cmfb)=0.9
+.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(cmfb)=0.9
 .nodeset v(xcore.xota.foldp)=0.43 v(xcore.xota.foldn)=0.43 v(xcore.xota.tail)=1.53
 .nodeset v(xcore.xota.o1p)={vdd-0.7} v(xcore.xota.o1n)={vdd-0.7}
 .nodeset v(xcore.xota.midp)={vdd-0.7} v(xcore.xota.midn)={vdd-0.7}

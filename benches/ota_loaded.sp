@@ -18,20 +18,19 @@ rsn sn inn 100
 clp outp 0 1p
 cln outn 0 1p
 
-xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core probe=1
+xcore inp inn outp outn vctrlp vctrln sump sumn gatep gaten cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
 
 * The core loop stays closed for the operating point. The series sources put
 * the test signal on the OTA gates, and the gain is taken from gate to output,
 * which holds whatever the rest of the loop does.
-vtp xcore.gatep xcore.sump dc 0 ac 0.5
-vtn xcore.gaten xcore.sumn dc 0 ac 0.5 180
-vcmfb xcore.cmfb xcore.cmfb_gate 0
+vtp gatep sump dc 0 ac 0.5
+vtn gaten sumn dc 0 ac 0.5 180
 
 * Nodesets on every OTA and CMFB node. At Vd = 40 mV the loop's DC feedback
 * is only 1/110 and Newton otherwise leaves its basin and falls back to a
 * transient operating point, which the all-pass time constant leaves unsettled.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sump)=0.9 v(xcore.sumn)=0.9
-.nodeset v(xcore.gatep)=0.9 v(xcore.gaten)=0.9 v(xcore.cmfb)=0.9 v(xcore.cmfb_gate)=0.9
+.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9
+.nodeset v(gatep)=0.9 v(gaten)=0.9 v(cmfb)=0.9
 .nodeset v(xcore.xota.foldp)=0.43 v(xcore.xota.foldn)=0.43 v(xcore.xota.tail)=1.53
 .nodeset v(xcore.xota.o1p)={vdd-0.7} v(xcore.xota.o1n)={vdd-0.7}
 .nodeset v(xcore.xota.midp)={vdd-0.7} v(xcore.xota.midn)={vdd-0.7}
@@ -45,12 +44,12 @@ vcmfb xcore.cmfb xcore.cmfb_gate 0
 set num_threads=1
 op
 * the OTA input pins carry the offset, since the loop nulls its output
-let offset = 1000*(v(xcore.gatep) - v(xcore.gaten))
+let offset = 1000*(v(gatep) - v(gaten))
 echo "ota_offset_mv = $&offset"
 let out_cm = (v(outp) + v(outn))/2
 echo "ota_out_cm_v = $&out_cm"
 ac dec 20 0.01 1g
-let gain = (v(outp) - v(outn))/(v(xcore.gatep) - v(xcore.gaten))
+let gain = (v(outp) - v(outn))/(v(gatep) - v(gaten))
 let gain_db = db(gain)
 let gain_ph = 180/pi*cph(gain)
 meas ac a0 find gain_db at=1

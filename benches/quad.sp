@@ -14,7 +14,7 @@ va a 0 0.91
 vb b 0 0.89
 vxa xa 0 0.9
 vxb xb 0 0.9
-xquad a b xa xb vc1 vc2 vssa mrc w1=3.7u w2=3.72u
+xquad a b xa xb vc1 vc2 vssa mrc w1=3.7u w2=3.75u
 
 .control
 let gq = vector(3)

@@ -18,19 +18,31 @@ rsn sn inn 100
 clp outp 0 1p
 cln outn 0 1p
 
-xdut inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa epiqr probe=1
+* The whole IP with its two loops opened at the core's own break pins: the
+* OTA gates and the CMFB sink gates are pieces of the core that epiqr joins to
+* the summing nodes and to the CMFB output.
+.subckt epiqr_open inp inn outp outn vctrlp vctrln pd cmp_en vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate
+xcore inp inn outp outn vctrlp vctrln sump sumn gatep gaten cmfb cmfb_gate ib_ota ib_cmfb vcm pd vdda vssa core
+xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm pd cmp_en vdda vssa bias
+xnor_pd cmp_en_b pd cmp_on vdda vssa epiqr_nor2
+xinv_en cmp_en cmp_en_b vdda vssa epiqr_inv
+xcmp_in inp inn cmp_in_q ib_cmp1 cmp_on vdda vddd vssa comparator
+xcmp_out outp outn cmp_out_q ib_cmp2 cmp_on vdda vddd vssa comparator
+.ends epiqr_open
+
+xdut inp inn outp outn vctrlp vctrln pd cmp_en vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate epiqr_open
 
 * Middlebrook double injection at the OTA gates (differential) and at the gates of the CMFB sinks (common mode)
-vdmp xdut.xcore.gatep xdut.xcore.sump dc 0 ac 0
-vdmn xdut.xcore.gaten xdut.xcore.sumn dc 0 ac 0 180
-idmp 0 xdut.xcore.gatep dc 0 ac 0
-idmn 0 xdut.xcore.gaten dc 0 ac 0 180
-vcmi xdut.xcore.cmfb_gate xdut.xcore.cmfb dc 0 ac 0
-icmi 0 xdut.xcore.cmfb_gate dc 0 ac 0
+vdmp gatep sump dc 0 ac 0
+vdmn gaten sumn dc 0 ac 0 180
+idmp 0 gatep dc 0 ac 0
+idmn 0 gaten dc 0 ac 0 180
+vcmi cmfb_gate cmfb dc 0 ac 0
+icmi 0 cmfb_gate dc 0 ac 0
 
-* the shared nodesets, and the probe nodes that only this bench opens
+* the shared nodesets, and the break nodes
 .include benches/nodeset.inc
-.nodeset v(xdut.xcore.gatep)=0.9 v(xdut.xcore.gaten)=0.9 v(xdut.xcore.cmfb_gate)=0.9
+.nodeset v(sump)=0.9 v(sumn)=0.9 v(gatep)=0.9 v(gaten)=0.9 v(cmfb)=0.9 v(cmfb_gate)=0.9
 
 .option method=gear
 .control
@@ -57,7 +69,7 @@ foreach vd 0.04 0.4
   alter @vdmp[acmag] = 0.5
   alter @vdmn[acmag] = 0.5
   ac dec 50 10 1g
-  let tv = -(v(xdut.xcore.sump) - v(xdut.xcore.sumn))/(v(xdut.xcore.gatep) - v(xdut.xcore.gaten))
+  let tv = -(v(sump) - v(sumn))/(v(gatep) - v(gaten))
   set tvplot = $curplot
   alter @vdmp[acmag] = 0
   alter @vdmn[acmag] = 0
@@ -87,7 +99,7 @@ foreach vd 0.04 0.4
   * common-mode loop, voltage then current injection
   alter @vcmi[acmag] = 1
   ac dec 50 10 1g
-  let tv = -v(xdut.xcore.cmfb)/v(xdut.xcore.cmfb_gate)
+  let tv = -v(cmfb)/v(cmfb_gate)
   set tvplot = $curplot
   alter @vcmi[acmag] = 0
   alter @icmi[acmag] = 1

@@ -23,8 +23,10 @@ xr_deg nr vssa vssa rppd w=1u l=218u $ 57 kOhm, I R = Vov / 2 at ratio 4 gives 2
 * pulls vpg down into vcm. Once vcm rises, xmn_sense pulls x low and the kick
 * device is reverse biased. The pull-up is the only standing current, so it
 * is long, with its gate grounded and a pd switch at its drain: its channel
-* stays formed in power-down and it acts at once on release.
-xmp_weak xw vssa vdda vdda sg13_hv_pmos w=0.3u l=500u ng=1 $ about 60 nA
+* stays formed in power-down and it acts at once on release. At L = 500 um
+* its few nanoamperes at ss, 3.0 V, -20 C left x and xw to leakage and the
+* operating point failed, so L is 200 um.
+xmp_weak xw vssa vdda vdda sg13_hv_pmos w=0.3u l=200u ng=1 $ about 150 nA
 xmp_wsw x pd xw vdda sg13_hv_pmos w=0.3u l=0.5u ng=1
 xmn_sense x vcm vssa vssa sg13_hv_nmos w=1u l=1u ng=1 $ far stronger than the pull-up at vcm = 0.9 V
 xmn_kick vpg x vcm vssa sg13_hv_nmos w=0.5u l=1u ng=1

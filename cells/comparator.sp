@@ -8,8 +8,11 @@ xmp_tail1 tail ib vdda vdda sg13_hv_pmos w=2u l=4u ng=1 $ two copies, 5 uA tail
 xmp_tail2 tail ib vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 
 * input pair with diode loads
-xmp_inp left inp tail vdda sg13_hv_pmos w=4u l=1u ng=1   $ small gate area on the signal pins
-xmp_inn right inn tail vdda sg13_hv_pmos w=4u l=1u ng=1
+* The pair's well is on its tail. On vdda it held the off pair 3 V into
+* reverse body bias, and the operating point of the whole IP then failed at
+* ss, 3.0 V, -20 C.
+xmp_inp left inp tail tail sg13_hv_pmos w=4u l=1u ng=1   $ small gate area on the signal pins
+xmp_inn right inn tail tail sg13_hv_pmos w=4u l=1u ng=1
 xmn_left left left vssa vssa sg13_hv_nmos w=1u l=2u ng=1 $ diode loads keep the first-stage swing small
 xmn_right right right vssa vssa sg13_hv_nmos w=1u l=2u ng=1
 
@@ -39,6 +42,8 @@ xmp_offref ib en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xmp_offturn turn en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xmn_offstage2 stage2 en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xmn_offtail tail en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1   $ a floating tail stalled the operating point
+xmn_offleft left en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1   $ diode loads carry no current when off
+xmn_offright right en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 
 * wire loads
 xwinp inp vssa cparasitic c=10f

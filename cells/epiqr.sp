@@ -1,9 +1,9 @@
 * epiqr: top level, core with bias and the two test-mode comparators
 
-.subckt epiqr inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa probe=0
+.subckt epiqr inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa
 
-* probe=1 opens the loops for the stability bench only (see core)
-xcore inp inn outp outn vctrlp vctrln ib_ota ib_cmfb vcm pd vdda vssa core probe={probe}
+* the OTA gates and the CMFB sink gates join their nets here
+xcore inp inn outp outn vctrlp vctrln sump sumn sump sumn cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
 xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm pd cmp_en vdda vssa bias
 
 * comparators run only in test mode and never in power-down
@@ -22,9 +22,12 @@ xmp y a vdda vdda sg13_hv_pmos w=0.6u l=0.45u ng=1
 xmn y a vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends epiqr_inv
 
+* The b input (pd) drives the upper PMOS, so the stack's middle node is held
+* at vdda whenever the IP is on. With a on top it floated in normal mode and
+* stalled the operating point at ss, 3.0 V, -20 C.
 .subckt epiqr_nor2 a b y vdda vssa
-xmpa mid a vdda vdda sg13_hv_pmos w=1.2u l=0.45u ng=1
-xmpb y   b mid  vdda sg13_hv_pmos w=1.2u l=0.45u ng=1
+xmpb mid b vdda vdda sg13_hv_pmos w=1.2u l=0.45u ng=1
+xmpa y   a mid  vdda sg13_hv_pmos w=1.2u l=0.45u ng=1
 xmna y   a vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
 xmnb y   b vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
 .ends epiqr_nor2

@@ -16,11 +16,11 @@ xs10 n9 g s  b sg13_hv_nmos w={w} l=10u ng=1
 .ends mrc_leg
 
 * (i(xa) - i(xb)) / (v(a) - v(b)) = K (vc1 - vc2). The pair gated by the
-* vctrln line is made wider by epsilon = 0.5 percent, which puts the designed
-* offset V0 = epsilon Vov (about 5 mV) into G = K (Vd - V0). The caller sets
+* vctrln line is made wider by epsilon = 1.35 percent, which puts the designed
+* offset V0 = epsilon Vov (about 10 mV) into G = K (Vd - V0). The caller sets
 * w1 or w2 so that the wider pair follows vctrln in both quads.
 .subckt mrc a b xa xb vc1 vc2 vssa w1=3.7u w2=3.7u
-* W 3.7 um, L 100 um: K near 5.2 uA/V2 centres f90 on 20 kHz with 5 pF,
+* W 3.7 um, L 100 um: K near 5.2 uA/V2 centres f90 on 20 kHz with 4.36 pF,
 * and W L = 370 um2 keeps the quad offset sigma under 0.6 mV
 xa_xa a  vc1 xa vssa mrc_leg w={w1}
 xa_xb a  vc2 xb vssa mrc_leg w={w2}
