@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode
 REVIEW := quad source reverse ota_loaded core_check comparator_check
 
-.PHONY: setup sweep test signoff $(BENCHES) $(REVIEW)
+.PHONY: setup sweep test signoff layout layout-png rules crossings $(BENCHES) $(REVIEW)
 
 setup: build/.setup
 
@@ -25,8 +25,25 @@ test: build/.setup
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(shell nproc)
+
+# the drawn core, from the KLayout script
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/core.py -rd output=build/gds/core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/picture.py -rd input=build/gds/core.gds -rd output=doc/core_layout.png
+
+# our own measurement of LU.b and the wide-metal spacing
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/core.gds
+
+# corner crossings on the schematic, outside CI
+crossings:
+	signoff run benches/crossings.toml -j $(shell nproc)
 
 # design-review runs outside CI: make quad CORNER=ss_hot
 $(REVIEW):

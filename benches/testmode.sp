@@ -7,7 +7,11 @@ EPIQR test mode, comparators and XOR at 40 kHz
 
 vsrcp srcp 0 dc 0.9 sin(0.9 0.25 {ftone})
 vsrcn srcn 0 dc 0.9 sin(0.9 -0.25 {ftone})
-vpd pd 0 0
+* The run starts in power-down, whose operating point is found directly; with
+* the shifter on, the extracted core's operating point fell back to ngspice's
+* transient solution and once failed there. Wake-up is over long before the
+* last two periods that are read.
+vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vcmp_en cmp_en 0 pwl(0 0 1u 0 1.01u {vdd})
 
 xxor xor cmp_in_q cmp_out_q vddd vssa sg13g2_xor2_1

@@ -5,8 +5,8 @@
 * sense
 * 1 MOhm a side loads the 100 kOhm quad terminal by 10 percent, and the bypass
 * caps keep the sense node flat above the R C corner
-xrsp outp sense vssa rhigh w=0.5u l=368u
-xrsn outn sense vssa rhigh w=0.5u l=368u
+xrsp outp sense vssa rhigh w=0.5u l=30.05u b=11
+xrsn outn sense vssa rhigh w=0.5u l=30.05u b=11
 xcsp outp sense cap_cmim w=11.5u l=11.5u
 xcsn outn sense cap_cmim w=11.5u l=11.5u
 
@@ -39,7 +39,4 @@ xmstail tail pd  vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xmscmfb cmfb pd  vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xmsdump dump pd  vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 
-* wire loads until the CMFB is drawn
-xwsense sense vssa cparasitic c=10f
-xwcmfb  cmfb  vssa cparasitic c=20f
 .ends cmfb

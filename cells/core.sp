@@ -43,12 +43,4 @@ xc1n4 sump inn cap_cmim w=27.3u l=27.3u
 xota gatep gaten outp outn cmfb_gate ib_ota pd vdda vssa ota
 xcmfb outp outn vcm cmfb ib_cmfb pd vdda vssa cmfb
 
-* wire loads until the core is drawn
-xwsump sump vssa cparasitic c=30f
-xwsumn sumn vssa cparasitic c=30f
-xwoutp outp vssa cparasitic c=40f
-xwoutn outn vssa cparasitic c=40f
-xwinp  inp  vssa cparasitic c=40f
-xwinn  inn  vssa cparasitic c=40f
-
 .ends core

@@ -81,9 +81,4 @@ xmsncas ncas  pd  vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xmsout  outp  pd  outn vssa sg13_hv_nmos w=2u l=0.45u ng=1
 xmsin   inp   pd  inn  vssa sg13_hv_nmos w=2u l=0.45u ng=1
 
-* wire loads until the OTA is drawn
-xwo1p o1p vssa cparasitic c=10f
-xwo1n o1n vssa cparasitic c=10f
-xwfp foldp vssa cparasitic c=10f
-xwfn foldn vssa cparasitic c=10f
 .ends ota

@@ -27,3 +27,31 @@ Resampling the adaptive-step transient onto a uniform grid by linear interpolati
 At Vd = 40 mV the loop's DC feedback is only 1/110, and in some mismatch samples Newton left its basin and ngspice fell back to a transient operating point without an error, which gave output offsets such as -7.2 mV against a true 0.55 mV. The benches now carry nodesets on every OTA, CMFB and bias node, and the ac deck steps the control with `alter` and no `reset`, so that each operating point starts from the last.
 
 At ss_cold the ac, thd and stab decks still fell back to a transient operating point, and the ac deck once stopped with "Transient op failed, timestep too small" and NaN on every node. The cause was the disabled comparator: with en low its tail node was held by nothing but leakage. The comparator now pulls its tail to vssa when off, which removed the fallback from thd. The ac deck also needs a 1 TOhm shunt on every node (`.option rshunt`) at ss_cold and Vd = 400 mV, and the stab deck converges with ngspice's default reltol but not with reltol = 1e-4. The sign-off run notes every bench whose operating point needed the fallback.
+
+## PMOS load and cascode out of saturation at fast and hot corners
+
+The first stage's output o1p sits one Vsg of the output PMOS below vdda, and that one Vsg has to hold the PMOS load and its cascode. With the output device at 120/0.5 um in weak inversion, Vsg was only 0.54 V at ff, 3.0 V, 85 C, and the cascode was 7 mV from triode there, while at ss, 3.0 V, -20 C the load was 70 mV from it. The PMOS unit is now 42/7 um (Vov near 0.13 V) and the output device 20/0.5 um, which raises its Vsg by about 0.15 V. Rz went from 10 to 20 kOhm to keep the zero on the lower output pole. The review bench benches/headroom.sp prints the smallest vds - vdsat; it reads at least 123 mV at every corner and crossing.
+
+## Operating point lost at ss_cold through the bias start-up
+
+Without `.option rshunt=1e12` the ac deck's operating point at ss_cold fell back to the transient solution, and after the OTA was re-biased it failed at every control setting. The start-up pull-up of the bias block (0.3/500 um) carried only a few nanoamperes at ss, 3.0 V, -20 C, so the start-up nodes x and xw were set by leakage, and Newton stepped across the multiplier's zero-current state. The pull-up is now 0.3/200 um (about 150 nA) and the option is gone from the ac deck. The nodeset file also starts the multiplier in its on state.
+
+## Nodes floating in power-down and in normal mode
+
+In power-down the fold nodes and the PMOS load nodes of the OTA sat between devices that were all off, and the disabled comparators' diode loads carried no current. Each now has a switch to its rail. The enable NOR put the cmp_en-gated PMOS on top of its stack, so the stack's middle node floated whenever the IP was on; the pd-gated PMOS is now on top. The comparator's input pair had its well on vdda, which held the off pair 3 V into reverse body bias and stalled the operating point at ss, 3.0 V, -20 C; its well is now on its tail.
+
+## AC at the wrong control voltage after a transient fallback
+
+When an operating point falls back to ngspice's transient solution, the sources take their time-zero values. The fixture's control sources carry a pwl beside their dc value, and the ac deck altered only the dc value, so one fallback at ss_cold linearised the circuit at Vd = 126.5 mV for all three settings and printed f90 = 24.1 kHz three times. The ac sweep (benches/ac_sweep.inc) now alters the pwl too and stops the run if the operating point holds another Vd.
+
+## Nodesets on the extracted core
+
+The extracted core names its inner nets xota_foldp where the schematic has xota.foldp, and ngspice stops with a syntax error on a nodeset with a {} expression on a node that does not exist. benches/nodeset.inc therefore lists the inner nodes under both names with plain numbers at 3.3 V, and keeps expressions for nodes outside the core.
+
+## Operating points that still fall back
+
+With the drawn core, some operating points of the ac, stab, thd and tran decks at ss_cold, ss_hot, ff_cold and once at tt still fall back to ngspice's transient solution, which the sign-off run notes. No node floats there: each block converges on its own, and small changes (the sparse or KLU solver, a nodeset, one device removed) move the failure to another corner. The fallback solutions agree with converged ones within 0.1 mV at the outputs, the ac sweep checks its control voltage at every operating point, and the test-mode deck now starts in power-down, whose operating point converges directly; before that it failed outright at tt once.
+
+## First assembly of the drawn core
+
+Two faults showed in the first LVS of the assembled core. The sump branch to its pin beside the OTA gates had its via above the end of the vertical Metal4 run, so the pin sat on a piece of its own. And the OTA's vssa pin reached the other groups' ties only through the substrate, which LVS refuses; a Metal2 track just above the OTA now joins the OTA, the CMFB and the capacitor array's upper tie.
