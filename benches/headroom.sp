@@ -6,6 +6,12 @@ vsrcn srcn 0 dc 0.9
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 
+* The deck reads devices under their schematic names, so it runs on the
+* schematic only; its inner nodes start from supply-relative values.
+.nodeset v(xdut.xcore.xota.o1p)={vdd-0.82} v(xdut.xcore.xota.o1n)={vdd-0.82}
+.nodeset v(xdut.xcore.xota.midp)={vdd-0.82} v(xdut.xcore.xota.midn)={vdd-0.82}
+.nodeset v(xdut.xcore.xota.loadp)={vdd-0.31} v(xdut.xcore.xota.loadn)={vdd-0.31} v(xdut.xcore.xota.pcas)={vdd-1.15}
+
 * The margin is vds - vdsat from the PSP operating point (magnitudes for
 * PMOS too). It is read with the input balanced and at the differential
 * peaks of a 1 Vpp input plus the 80 mV per side offset budget (+-0.66 V),

@@ -60,3 +60,148 @@ Cases that were worked through and held in the review include the wake-up, suppl
 
 - Reversed control. ``reverse`` swaps VCTRL to -126.5 mV from 100 to 200 us during a 1 Vpp 20 kHz tone. The OTA latches with the differential output at -3.2 V, and after the control is restored the phase settles to -90.47 degrees within 62.6 us, inside the 100 us wake-up time.
 - Wake-up. The ``wakeup`` row reads 37.7 us at every corner against the plan's estimate of about 80 us.
+
+Corners and the drawn core
+==========================
+
+The first landing met every row on the schematic, but with thin margins where the drawing would cost them. A review of that landing found the four faults below, and a fifth showed up in the runs that fixed them. Each was mended before the core was drawn, and the runs were then repeated on the extracted core. "Schematic" results use ``benches/review.toml``, ``benches/crossings.toml`` or ``signoff sim signoff/epiqr.toml --schematic``; "extracted" results use ``signoff/epiqr.toml`` and ``signoff/core.toml``, whose core is the extracted layout while the bias block and the comparators stay schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 22 18 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 8
+     - OTA PMOS branch headroom. o1p sits one Vsg of the output PMOS below vdda, and that Vsg (0.54 V at ff, 3.0 V, 85 C with a 120/0.5 um device in weak inversion) had to hold the PMOS load and its cascode. The cascode was 7 mV from triode there, and the load 70 mV at ss_cold.
+     - high
+     - PMOS unit 42/7 um (Vov near 0.13 V) for the loads, tail and references; output PMOS 20/0.5 um, which raises its Vsg by about 0.15 V; Rz 20 kOhm to put the zero back on the lower output pole.
+     - ``headroom`` (review bench, new) prints the smallest vds - vdsat of every device meant to be saturated, balanced and at +-0.66 V differential (1 Vpp plus 80 mV of offset per side); it also runs at every crossing.
+     - Schematic: smallest margin 152, 165, 125 and 146 mV at tt, ss_hot, ss_cold and ff_cold, and 123 mV at worst over the crossings (ff_cold_wcs, the PMOS load). Over 30 samples at tt (``ota_loaded``): loaded DC gain 116.5 to 117.3 dB, unity-gain frequency 12.2 to 12.5 MHz, OTA offset sigma 0.42 mV.
+   * - 9
+     - Tuning margin. f90 at 400 mV was 40.8 kHz at ss_hot (2 percent) and at 40 mV 9.35 kHz at ff_cold, before any drawn capacitance.
+     - high
+     - The vctrln-gated quad devices are 3.75 um against 3.7 um (1.35 percent), for V0 near 11 mV, and C2 is four 26.9 um unit cap_cmim (4.36 pF), C1 four 27.3 um units (4.49 pF).
+     - ``quad`` at tt, ss_hot, ff_cold; ``ac`` at every corner and crossing; ``signoff sim signoff/epiqr.toml ac --corner ff_cold --samples 30`` and the same at ss_hot.
+     - V0 = 11.0, 11.5 and 10.5 mV, K = 5.33, 3.69 and 7.66 uA/V2 (tt, ss_hot, ff_cold), V0 sigma 0.41 mV over 30 samples. Schematic: f90 at 40 mV at most 8.73 kHz (ff_cold) and at 400 mV at least 46.0 kHz (ss_hot); over the crossings 7.57 kHz and 52.4 kHz; worst of 30 samples 8.95 kHz (ff_cold) and 45.75 kHz (ss_hot); gain_flat worst of 30 at tt 0.395 dB. Extracted: worst of 30 samples 8.80 kHz and 45.67 kHz; gain_flat worst of 30 at tt 0.533 dB. THD after the change in the sign-off run below.
+   * - 10
+     - The ``probe`` parameter of core and epiqr was a test switch in the product, and an extracted core has no ``.if``.
+     - medium
+     - The OTA gates (gatep, gaten) and the CMFB sink gates (cmfb_gate) are ports of their own on the drawn core, labelled beside the summing-node and CMFB pins; epiqr joins them to sump, sumn and cmfb. They are separate ports, so LVS matches them as such and no ``joined`` entry is needed. ``probe`` is gone.
+     - ``stab`` opens both loops at those ports, on the extracted core.
+     - Extracted: OTA loop phase margin at least 80.8 deg, CMFB loop at least 73.9 deg (ff_cold).
+   * - 11
+     - The ac deck needed ``.option rshunt=1e12`` at ss_cold. The start-up pull-up of the bias block (0.3/500 um) carried a few nanoamperes at ss, 3.0 V, -20 C, so x and xw were set by leakage; after the OTA change the operating point failed at every control setting there. In power-down the OTA's fold and load nodes and the comparators' diode loads were held by nothing, the enable NOR's middle node floated in normal mode, and the comparator pair's well on vdda put 3 V of reverse body bias on the off pair.
+     - medium
+     - Pull-up 0.3/200 um (about 150 nA); power-down switches on the fold and load nodes and enable switches on the comparator loads; the NOR's pd-gated PMOS on top; the comparator pair's well on its tail. The option is removed.
+     - ``ac`` at ss_cold without the option; ``supply`` and ``tran``, which start in power-down.
+     - The ac deck runs without the option at every corner. Some operating points with the drawn core still fall back to ngspice's transient solution (see the failure notes); the sign-off run notes them.
+   * - 12
+     - A transient fallback solution takes the sources' time-zero values. The control sources carry a pwl beside their dc value, and the ac deck altered only the dc one, so at ss_cold it once linearised the circuit at Vd = 126.5 mV for all three settings and printed f90 = 24.1 kHz three times.
+     - high
+     - The ac sweep alters the pwl with the dc value and stops the run if the operating point holds another Vd; the test-mode deck starts in power-down.
+     - ``ac`` at every corner.
+     - The ac rows read the intended control at every operating point.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, on the schematic, with ``signoff run benches/crossings.toml`` on 2026-12-24 (SIGNOFF PASS, every row of the crossing limits met). The configuration holds the specification's rows and the design targets f90 at most 9.0 kHz at 40 mV and at least 44 kHz at 400 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f90, 40 mV
+     - f90, 400 mV
+     - Gain deviation
+     - OTA PM
+     - CMFB PM
+     - Phase error
+     - Wake-up
+     - Start-up
+     - Current
+     - Saturation margin
+   * - ss, 3.6 V, -20 C
+     - 6.36 kHz
+     - 79.6 kHz
+     - 0.130 dB
+     - 82.6 deg
+     - 77.4 deg
+     - 1.02 deg
+     - 37.7 us
+     - 0.17 us
+     - 75.3 uA
+     - 127 mV
+   * - ff, 3.0 V, 85 C
+     - 4.50 kHz
+     - 64.5 kHz
+     - 0.212 dB
+     - 79.2 deg
+     - 75.5 deg
+     - 0.40 deg
+     - 37.6 us
+     - 0.12 us
+     - 121.2 uA
+     - 177 mV
+   * - sf, 3.0 V, 85 C
+     - 3.84 kHz
+     - 52.4 kHz
+     - 0.217 dB
+     - 81.2 deg
+     - 76.7 deg
+     - 0.51 deg
+     - 37.7 us
+     - 0.12 us
+     - 107.0 uA
+     - 177 mV
+   * - fs, 3.6 V, -20 C
+     - 7.57 kHz
+     - 99.0 kHz
+     - 0.169 dB
+     - 80.7 deg
+     - 76.1 deg
+     - 0.85 deg
+     - 37.7 us
+     - 0.17 us
+     - 83.4 uA
+     - 135 mV
+   * - tt MOS, res and cap wcs
+     - 4.88 kHz
+     - 65.7 kHz
+     - 0.201 dB
+     - 82.6 deg
+     - 77.3 deg
+     - 0.66 deg
+     - 37.7 us
+     - 0.17 us
+     - 79.0 uA
+     - 139 mV
+   * - ss MOS, 3.0 V, 85 C, bcs
+     - 4.30 kHz
+     - 56.8 kHz
+     - 0.630 dB
+     - 77.6 deg
+     - 76.1 deg
+     - 0.58 deg
+     - 37.7 us
+     - 0.08 us
+     - 129.6 uA
+     - 201 mV
+   * - ff MOS, 3.6 V, -20 C, wcs
+     - 6.97 kHz
+     - 93.4 kHz
+     - 0.470 dB
+     - 82.7 deg
+     - 76.9 deg
+     - 0.78 deg
+     - 37.7 us
+     - 0.18 us
+     - 70.1 uA
+     - 123 mV
+
+No block stopped working at a crossing, and every row of the specification that applies there holds. Two figures follow the beta multiplier and are recorded rather than mended. The active current reaches 129.6 uA with slow MOS at 85 C and bcs resistors and 121.2 uA at ff, 3.0 V, 85 C; the specification's 120 uA binds at typical only, where it is 91 uA. The common-mode reference vcm spans 0.826 V (ff MOS, wcs) to 0.996 V (ss MOS, 85 C, bcs) against the plan's 60 mV, The larger gain deviations at those two crossings (0.63 and 0.47 dB, at Vd = 40 mV) are likely its effect, since the quads' designed offset V0 = epsilon Vov follows their channel voltage and the output common mode then differs from the 0.9 V input common mode; no run has separated the two.

@@ -28,44 +28,47 @@ make test
 
 The first command installs the Python packages (requirements.txt) and runs the main job: an AC sweep of the whole schematic at tt over the VCTRL range, plotted to doc/sweep.png. The second runs the tests of the project's own measurement scripts.
 
-The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
+The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the core to build/gds/core.gds, which both sign-off configurations read, and `signoff run signoff/core.toml` checks DRC, LVS, the layout fault and the core-alone row on it. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
 
 ## Results
 
-From `signoff run signoff/epiqr.toml` on 2026-12-24 (its spec/table.md), on the schematic with estimated wire loads. No figure here comes from an extracted layout or from the model yet.
+From `signoff run signoff/epiqr.toml` and `signoff run signoff/core.toml` on 2026-12-24 (their spec/table.md). The view says what was simulated: "extracted core" is the core extracted from its layout, with the bias block and the comparators still schematic; "schematic" is the whole IP as schematic with estimated wire loads. No figure comes from the model yet.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| f90 at VCTRL = 40 mV | at most 10 kHz | 9.35 kHz | ff_cold | schematic |
-| f90 at VCTRL = 400 mV | at least 40 kHz | 40.79 kHz | ss_hot | schematic |
-| gain deviation, 0.1 to 10 f90, 30 mismatch samples | at most 1 dB | 0.243 dB | tt sample 7 | schematic |
-| THD at f90, VCTRL = 40 mV | at most -40 dBc | -51.95 dBc | ss_cold | schematic |
-| THD at f90, VCTRL = 400 mV | at most -40 dBc | -52.28 dBc | ss_cold | schematic |
-| THD stretch (both ends) | at most -55 dBc | -51.95 dBc (missed) | ss_cold | schematic |
-| phase error at 20 kHz, typical | at most 2 deg | 0.63 deg | tt | schematic |
-| phase error at 20 kHz, every corner | at most 2 deg | 0.95 deg | ss_cold | schematic |
-| wake-up | at most 100 us | 37.7 us | ss_cold | schematic |
-| active supply current | at most 120 uA | 92.3 uA | tt | schematic |
-| power-down current at 85 C (stretch) | at most 20 nA | 3.92 nA | ff_cold | schematic |
-| OTA loop phase margin | at least 55 deg | 72.2 deg | ff_cold | schematic |
-| CMFB loop phase margin | at least 55 deg | 74.0 deg | ff_cold | schematic |
-| bias start-up | at most 20 us | 0.19 us | ss_cold | schematic |
-| comparator and XOR phase at 40 kHz | at most 3 deg | 0.00 deg | tt | schematic |
+| f90 at VCTRL = 40 mV | at most 10 kHz | 8.71 kHz | ff_cold | extracted core |
+| f90 at VCTRL = 400 mV | at least 40 kHz | 45.90 kHz | ss_hot | extracted core |
+| f90 at VCTRL = 400 mV, core alone | at least 40 kHz | 45.74 kHz | ss_hot | extracted core |
+| gain deviation, 0.1 to 10 f90, 30 mismatch samples | at most 1 dB | 0.533 dB | tt sample 25 | extracted core |
+| THD at f90, VCTRL = 40 mV | at most -40 dBc | -50.32 dBc | ss_cold | extracted core |
+| THD at f90, VCTRL = 400 mV | at most -40 dBc | -52.07 dBc | ss_cold | extracted core |
+| THD stretch (both ends) | at most -55 dBc | -50.32 dBc (missed) | ss_cold | extracted core |
+| phase error at 20 kHz, typical | at most 2 deg | 0.67 deg | tt | extracted core |
+| phase error at 20 kHz, every corner | at most 2 deg | 1.02 deg | ss_cold | extracted core |
+| wake-up | at most 100 us | 37.7 us | ss_cold | extracted core |
+| active supply current | at most 120 uA | 91.3 uA | tt | extracted core |
+| power-down current at 85 C (stretch) | at most 20 nA | 1.71 nA | ff_cold | extracted core |
+| OTA loop phase margin | at least 55 deg | 80.8 deg | ff_cold | extracted core |
+| CMFB loop phase margin | at least 55 deg | 73.9 deg | ff_cold | extracted core |
+| bias start-up | at most 20 us | 0.15 us | tt | schematic (bias block) |
+| comparator and XOR phase at 40 kHz | at most 3 deg | 0.00 deg | tt | extracted core |
+| core DRC and LVS | clean, match | clean, match | | layout |
 | model against transistors on f90 | at most 4 % | not built | | |
 | phase-meter logic, reset test and flow | | not built | | |
 
-The core layout, the real-number model and the phase-meter logic are not built yet and stand in signoff/pending, as do the faults that wait for them.
+The real-number model and the phase-meter logic are not built yet and stand in signoff/pending, as do the faults that wait for them. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | cells/ | subcircuits: mrc, ota, cmfb, bias, comparator, core, epiqr |
-| benches/ | ngspice decks, the measurement scripts they call, the sweep |
+| layout/ | the core's layout script (core.py with one module per group), its picture and our own rule checks |
+| benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tests of the measurement scripts, planted faults (faults/), own inputs (cases/) |
+| tests/ | tests of the measurement scripts and of the rule checks, planted faults (faults/), own inputs (cases/) |
 | doc/ | datasheet, design review record, failure notes, plots |
 
 ## Packages
 
-Python packages come from PyPI (numpy, matplotlib, pytest). .ci/run installs make and patch from Debian where they are missing and fails at once if ngspice, signoff or the kit is absent.
+Python packages come from PyPI (numpy, matplotlib, pytest, and klayout for the rule checks). .ci/run installs make and patch from Debian where they are missing and fails at once if ngspice, signoff or the kit is absent.
