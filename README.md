@@ -58,6 +58,8 @@ From `signoff run signoff/epiqr.toml` and `signoff run signoff/core.toml` on 202
 
 The real-number model and the phase-meter logic are not built yet and stand in signoff/pending, as do the faults that wait for them. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
+`.ci/run` on a clean clone, with an empty HOME, took 3 min 54 s on 8 cores on 2026-12-24, against a budget of 20 minutes.
+
 ## Layout of the repository
 
 | Folder | Content |
