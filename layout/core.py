@@ -34,6 +34,7 @@ INP_Y = -5.0
 INN_Y = -9.0
 SUMN_X = 172.0
 SUMP_X = 176.0
+OTA_OUTN_X = 172.0
 SUMN_Y = 62.0
 SUMP_Y = 66.0
 VCTRLP_Y = 60.0
@@ -153,10 +154,10 @@ def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side=
     route.h("Metal2", ota_outp.x, OUTP_X, ota_outp.y)
     route.via("Metal2", "Metal5", OUTP_X, ota_outp.y)
     _, ota_outn = pin(ota_pins, "outn")
-    route.h("Metal2", ota_outn.x, SUMN_X, ota_outn.y)
-    route.via("Metal2", "Metal5", SUMN_X, ota_outn.y)
-    route.v("Metal5", SUMN_X, ota_outn.y, OUTN_Y)
-    route.via("Metal4", "Metal5", SUMN_X, OUTN_Y)
+    route.h("Metal2", ota_outn.x, OTA_OUTN_X, ota_outn.y)
+    route.via("Metal2", "Metal5", OTA_OUTN_X, ota_outn.y)
+    route.v("Metal5", OTA_OUTN_X, ota_outn.y, OUTN_Y)
+    route.via("Metal4", "Metal5", OTA_OUTN_X, OUTN_Y)
 
     # OTA bias and supply pins straight up to the top edge
     for net, core_net in (("cmfb", "cmfb_gate"), ("ib", "ib_ota"), ("pd", "pd"), ("vssa", "vssa")):

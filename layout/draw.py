@@ -42,12 +42,6 @@ class Canvas:
         instance = self.cell.insert(pya.DCellInstArray(variant, transform))
         return instance.dbbox()
 
-    def place(self, child, x, y, rotation=0, mirror=False):
-        """Place a drawn group (a Canvas) as a subcell."""
-        instance = self.cell.insert(pya.DCellInstArray(child.cell.cell_index(),
-                                                       pya.DTrans(rotation, mirror, pya.DVector(x, y))))
-        return instance.dbbox()
-
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.layer(layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
