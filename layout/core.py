@@ -67,8 +67,8 @@ def moved(pins, transform):
 
 
 def pin(pins, net, index=0):
-    layer, box = pins[net][index]
-    return layer, box.center()
+    """Centre of a group's pin."""
+    return pins[net][index][1].center()
 
 
 def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side="26.9u"):
@@ -99,8 +99,8 @@ def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side=
     # summing nodes: quad array to capacitor array in the gap between them,
     # and a branch on Metal5 to the pins beside the OTA gates
     for net, x, y_branch in (("sumn", SUMN_X, SUMN_Y), ("sump", SUMP_X, SUMP_Y)):
-        _, quad_end = pin(quad_pins, net)
-        _, capacitor_end = pin(capacitor_pins, net)
+        quad_end = pin(quad_pins, net)
+        capacitor_end = pin(capacitor_pins, net)
         route.h("Metal3", quad_end.x, x, quad_end.y)
         route.via("Metal3", "Metal4", x, quad_end.y)
         route.v("Metal4", x, quad_end.y, max(capacitor_end.y, y_branch))
@@ -111,21 +111,21 @@ def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side=
 
     # OTA gates, their own pins, joined to the summing nodes one level up
     for net, core_net in (("inp", "gatep"), ("inn", "gaten")):
-        _, gate = pin(ota_pins, net)
+        gate = pin(ota_pins, net)
         route.v("Metal3", gate.x, gate.y, SUMP_Y + 1.5)
         core.label(core_net, "Metal3", gate.x, SUMP_Y + 1.5)
 
     # control lines from the top of the quad array to the left edge
     for net, y in (("vctrlp", VCTRLP_Y), ("vctrln", VCTRLN_Y)):
-        _, start = pin(quad_pins, net)
+        start = pin(quad_pins, net)
         route.v("Metal2", start.x, start.y, y)
         route.h("Metal2", start.x, EDGE_X, y)
         core.label(net, "Metal2", EDGE_X, y)
 
     # inputs: quad array left edge, under the core, up to the capacitor array
     for net, x, y in (("inp", INP_X, INP_Y), ("inn", INN_X, INN_Y)):
-        _, quad_end = pin(quad_pins, net)
-        _, capacitor_end = pin(capacitor_pins, net)
+        quad_end = pin(quad_pins, net)
+        capacitor_end = pin(capacitor_pins, net)
         route.h("Metal3", quad_end.x, x, quad_end.y)
         route.via("Metal3", "Metal5", x, quad_end.y)
         route.v("Metal5", x, quad_end.y, y)
@@ -137,23 +137,23 @@ def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side=
     # outputs: quad array left edge and OTA up the left side, then a track over
     # the top to the capacitor array and the CMFB
     for net, x, y in (("outp", OUTP_X, OUTP_Y), ("outn", OUTN_X, OUTN_Y)):
-        _, quad_end = pin(quad_pins, net)
+        quad_end = pin(quad_pins, net)
         route.h("Metal3", quad_end.x, x, quad_end.y)
         route.via("Metal3", "Metal5", x, quad_end.y)
         route.v("Metal5", x, quad_end.y, y)
         route.via("Metal4", "Metal5", x, y)
-        _, capacitor_end = pin(capacitor_pins, net)
+        capacitor_end = pin(capacitor_pins, net)
         route.h("Metal4", EDGE_X, capacitor_end.x, y)
         route.v("Metal4", capacitor_end.x, capacitor_end.y, y)
-        _, cmfb_end = pin(cmfb_pins, net)
+        cmfb_end = pin(cmfb_pins, net)
         route.v("Metal3", cmfb_end.x, cmfb_end.y, y)
         route.via("Metal3", "Metal4", cmfb_end.x, y)
         core.label(net, "Metal4", EDGE_X, y)
 
-    _, ota_outp = pin(ota_pins, "outp")
+    ota_outp = pin(ota_pins, "outp")
     route.h("Metal2", ota_outp.x, OUTP_X, ota_outp.y)
     route.via("Metal2", "Metal5", OUTP_X, ota_outp.y)
-    _, ota_outn = pin(ota_pins, "outn")
+    ota_outn = pin(ota_pins, "outn")
     route.h("Metal2", ota_outn.x, OTA_OUTN_X, ota_outn.y)
     route.via("Metal2", "Metal5", OTA_OUTN_X, ota_outn.y)
     route.v("Metal5", OTA_OUTN_X, ota_outn.y, OUTN_Y)
@@ -161,27 +161,27 @@ def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side=
 
     # OTA bias and supply pins straight up to the top edge
     for net, core_net in (("cmfb", "cmfb_gate"), ("ib", "ib_ota"), ("pd", "pd"), ("vssa", "vssa")):
-        _, start = pin(ota_pins, net)
+        start = pin(ota_pins, net)
         route.v("Metal3", start.x, start.y, TOP_Y)
         core.label(core_net, "Metal3", start.x, TOP_Y)
     for index in range(2):
-        _, start = pin(ota_pins, "vdda", index)
+        start = pin(ota_pins, "vdda", index)
         route.v("Metal3", start.x, start.y, TOP_Y - 6.0)
         route.via("Metal3", "Metal4", start.x, TOP_Y - 6.0)
     core.label("vdda", "Metal4", 60.0, TOP_Y - 6.0)
 
     # CMFB pins up to the top edge; pd and vdda join the OTA's on Metal4
     for net, core_net in (("vcm", "vcm"), ("cmfb", "cmfb"), ("ib", "ib_cmfb")):
-        _, start = pin(cmfb_pins, net)
+        start = pin(cmfb_pins, net)
         route.v("Metal3", start.x, start.y, TOP_Y)
         core.label(core_net, "Metal3", start.x, TOP_Y)
-    _, cmfb_pd = pin(cmfb_pins, "pd")
-    _, ota_pd = pin(ota_pins, "pd")
+    cmfb_pd = pin(cmfb_pins, "pd")
+    ota_pd = pin(ota_pins, "pd")
     route.v("Metal3", cmfb_pd.x, cmfb_pd.y, TOP_Y - 3.0)
     route.via("Metal3", "Metal4", cmfb_pd.x, TOP_Y - 3.0)
     route.via("Metal3", "Metal4", ota_pd.x, TOP_Y - 3.0)
     route.h("Metal4", ota_pd.x, cmfb_pd.x, TOP_Y - 3.0)
-    _, cmfb_vdda = pin(cmfb_pins, "vdda")
+    cmfb_vdda = pin(cmfb_pins, "vdda")
     route.v("Metal1", cmfb_vdda.x, cmfb_vdda.y, TOP_Y - 6.0)
     route.via("Metal1", "Metal4", cmfb_vdda.x, TOP_Y - 6.0)
     route.h("Metal4", 60.0, cmfb_vdda.x, TOP_Y - 6.0)
@@ -189,16 +189,16 @@ def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side=
     # vssa: the quad and capacitor arrays on a strip under the quads, the CMFB, the
     # capacitor array's upper tie and the OTA on a track just above the OTA
     for index in range(2):
-        _, tie = pin(quad_pins, "vssa", index)
+        tie = pin(quad_pins, "vssa", index)
         route.v("Metal2", tie.x, tie.y, VSSA_Y)
-    _, capacitor_tie = pin(capacitor_pins, "vssa", 0)
+    capacitor_tie = pin(capacitor_pins, "vssa", 0)
     route.h("Metal2", QUADS_X, VSSA_X, VSSA_Y)
     route.via("Metal2", "Metal4", VSSA_X, VSSA_Y)
     route.v("Metal4", VSSA_X, VSSA_Y, capacitor_tie.y)
     route.h("Metal4", VSSA_X, capacitor_tie.x, capacitor_tie.y)
-    _, capacitor_top_tie = pin(capacitor_pins, "vssa", 1)
-    _, cmfb_tie = pin(cmfb_pins, "vssa")
-    _, ota_tie = pin(ota_pins, "vssa")
+    capacitor_top_tie = pin(capacitor_pins, "vssa", 1)
+    cmfb_tie = pin(cmfb_pins, "vssa")
+    ota_tie = pin(ota_pins, "vssa")
     route.v("Metal1", cmfb_tie.x, cmfb_tie.y, VSSA_TOP_Y)
     route.via("Metal1", "Metal2", cmfb_tie.x, VSSA_TOP_Y)
     route.h("Metal2", ota_tie.x, cmfb_tie.x, VSSA_TOP_Y)
