@@ -5,8 +5,9 @@ CONFIG := signoff/epiqr.toml
 CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode
 REVIEW := quad source reverse ota_loaded core_check comparator_check
+DATASHEET := noise psrr
 
-.PHONY: setup sweep test signoff layout layout-png rules crossings $(BENCHES) $(REVIEW)
+.PHONY: setup sweep test signoff layout layout-png rules crossings mismatch-plot $(BENCHES) $(REVIEW) $(DATASHEET)
 
 setup: build/.setup
 
@@ -48,3 +49,12 @@ crossings:
 # design-review runs outside CI: make quad CORNER=ss_hot
 $(REVIEW):
 	signoff sim benches/review.toml $@ --corner $(CORNER)
+
+# datasheet runs on the extracted core, outside CI: make noise CORNER=ss_hot
+$(DATASHEET): layout
+	signoff sim benches/datasheet.toml $@ --corner $(CORNER) -j 1
+
+# gain over the 30 mismatch samples of the ac bench at tt, extracted core
+mismatch-plot: layout build/.setup
+	signoff sim $(CONFIG) ac --corner tt --samples 30 -j $(shell nproc) --out build/mismatch
+	$(PYTHON) benches/mismatch.py build/mismatch/spec/ac --png doc/gain_mismatch.png

@@ -37,6 +37,9 @@ foreach vdv 0.04 0.1265 0.4
   let h = (v(outp)-v(outn))/(v(inp)-v(inn))
   let gdb = db(h)
   let phdeg = 180/pi*cph(h)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata response_{$tag}.dat gdb phdeg
 
   * the phase starts near 0 and falls through -90 at f90
   let f90 = -1

@@ -9,14 +9,23 @@ vcmp_en cmp_en 0 0
 .option method=gear reltol=1e-4
 
 .control
-save i(vvdda) i(vvddd)
+save i(vvdda) i(vvddd) v(outp) v(outn) v(xdut.vcm)
 tran 20n 300u 0 200n
 let idda = -i(vvdda)
 meas tran i_pd avg idda from=100u to=150u
 meas tran i_on avg idda from=250u to=300u
+let out_cm = (v(outp)+v(outn))/2
+meas tran out_cm_avg avg out_cm from=250u to=300u
+meas tran vcm_avg avg v(xdut.vcm) from=250u to=300u
+let out_cm_v = out_cm_avg
+let vcm_v = vcm_avg
+let out_cm_err_mv = 1000*(out_cm_avg - vcm_avg)
 let i_pd_na = i_pd*1e9
 let i_active_ua = i_on*1e6
 echo "i_pd_na = $&i_pd_na"
 echo "i_active_ua = $&i_active_ua"
+echo "out_cm_v = $&out_cm_v"
+echo "vcm_v = $&vcm_v"
+echo "out_cm_err_mv = $&out_cm_err_mv"
 .endc
 .end
