@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/epiqr.toml
 CORNER ?= tt
-BENCHES := ac thd tran supply stab bias testmode
+BENCHES := ac thd tran supply stab bias testmode logic reset
 REVIEW := quad source reverse ota_loaded core_check comparator_check
 
 .PHONY: setup sweep test signoff layout layout-png rules crossings $(BENCHES) $(REVIEW)

@@ -36,15 +36,17 @@ module phase_meter (
     logic [1:0] in_sync, out_sync, xor_sync, start_sync;
     logic in_last, out_last, start_last;
 
+    // The start synchroniser resets to ones, so that a start held high
+    // through reset is not taken as a rising edge on release.
     always_ff @(posedge clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
             in_sync    <= '0;
             out_sync   <= '0;
             xor_sync   <= '0;
-            start_sync <= '0;
+            start_sync <= '1;
             in_last    <= 1'b0;
             out_last   <= 1'b0;
-            start_last <= 1'b0;
+            start_last <= 1'b1;
         end else begin
             in_sync    <= {in_sync[0], cmp_in};
             out_sync   <= {out_sync[0], cmp_out};
