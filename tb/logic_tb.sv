@@ -6,6 +6,8 @@ module logic_tb;
     localparam real PI = 3.141592653589793;
     localparam real AMPLITUDE = 0.5;
     localparam real CLOCK_NS = 100.0;
+    // A tone change settles for 400 us, 14 time constants of the all-pass at
+    // VCTRL = 40 mV, before a measurement starts.
     localparam real SETTLE_NS = 400e3;
     localparam real TOLERANCE_DEG = 3.0;
     localparam int PERIODS = 64;
@@ -429,7 +431,7 @@ module logic_tb;
         $finish;
     end
 
-    // the whole run takes about 110 ms of simulated time
+    // the whole run takes about 100 ms of simulated time
     initial begin
         #(300e6);
         $fatal(1, "logic_tb: watchdog expired in case %s", case_name);

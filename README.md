@@ -28,7 +28,7 @@ make test
 
 The first command installs the Python packages (requirements.txt) and runs the main job: an AC sweep of the whole schematic at tt over the VCTRL range, plotted to doc/sweep.png. The second runs the tests of the project's own measurement scripts.
 
-The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the core to build/gds/core.gds, which both sign-off configurations read, and `signoff run signoff/core.toml` checks DRC, LVS, the layout fault and the core-alone row on it. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
+The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the core to build/gds/core.gds, which both sign-off configurations read, and `signoff run signoff/core.toml` checks DRC, LVS, the layout fault and the core-alone row on it. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
 
 ## Results
 
@@ -65,6 +65,9 @@ The real-number model and the phase-meter logic are not built yet and stand in s
 | Folder | Content |
 |---|---|
 | cells/ | subcircuits: mrc, ota, cmfb, bias, comparator, core, epiqr |
+| rtl/ | the test-mode phase meter |
+| model/ | the real-number model of the shifter and its parameters |
+| tb/ | the phase meter's testbench against the model, its Icarus reset test and their runner |
 | layout/ | the core's layout script (core.py with one module per group), its picture and our own rule checks |
 | benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
