@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode
 REVIEW := quad source reverse ota_loaded core_check comparator_check
 
-.PHONY: setup sweep test signoff layout layout-png rules crossings $(BENCHES) $(REVIEW)
+.PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings $(BENCHES) $(REVIEW)
 
 setup: build/.setup
 
@@ -40,6 +40,14 @@ layout-png: layout
 # our own measurement of LU.b and the wide-metal spacing
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/core.gds
+
+# the phase meter through the OpenROAD flow, and its picture for the datasheet
+FLOW_GDS := build/flow/results/ihp-sg13g2/phase_meter/base/6_final.gds
+flow:
+	flow/run.sh build/flow
+
+flow-png: flow
+	$(KLAYOUT) -r flow/picture.py -rd input=$(FLOW_GDS) -rd output=doc/phase_meter_layout.png
 
 # corner crossings on the schematic, outside CI
 crossings:
