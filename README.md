@@ -28,11 +28,7 @@ make test
 
 The first command installs the Python packages (requirements.txt) and runs the main job: an AC sweep of the whole schematic at tt over the VCTRL range, plotted to doc/sweep.png. The second runs the tests of the project's own measurement scripts.
 
-<<<<<<< HEAD
-The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the core to build/gds/core.gds, which both sign-off configurations read, and `signoff run signoff/core.toml` checks DRC, LVS, the layout fault and the core-alone row on it. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
-=======
-The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, the IHP SG13G2 kit under $PDK_ROOT, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the core to build/gds/core.gds, which both sign-off configurations read, and `signoff run signoff/core.toml` checks DRC, LVS, the layout fault and the core-alone row on it. `make flow` takes the phase meter through the OpenROAD flow into build/flow, in about 3 minutes on 2 threads, and prints its violations and slack (the bench `flow` does the same in its own run folder). `make flow-png` redraws doc/phase_meter_layout.png from that run. The flow's KLayout DRC also runs the kit's global and windowed density rules, which a block without fill can't meet. Those items are listed in the output but not counted as violations, because density is checked on the whole chip after fill. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
->>>>>>> flow
+The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the core to build/gds/core.gds, which both sign-off configurations read, and `signoff run signoff/core.toml` checks DRC, LVS, the layout fault and the core-alone row on it. `make flow` takes the phase meter through the OpenROAD flow into build/flow, in about 3 minutes on 2 threads, and prints its violations and slack (the bench `flow` does the same in its own run folder). `make flow-png` redraws doc/phase_meter_layout.png from that run. The flow's KLayout DRC also runs the kit's global and windowed density rules, which a block without fill can't meet. Those items are listed in the output but not counted as violations, because density is checked on the whole chip after fill. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
 
 ## Results
 
