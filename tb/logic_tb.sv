@@ -229,7 +229,7 @@ module logic_tb;
     endfunction
 
     // frame of a good output: no flag, 64 periods, code within tolerance
-    task automatic check_phase(input bit got_frame, input bit worst);
+    task automatic check_phase(input bit got_frame);
         real model, code, error;
         model = model_phase();
         code = code_deg(frame);
@@ -239,11 +239,9 @@ module logic_tb;
         check(got_frame && period_close(),
               $sformatf("n_period %0d, expected %.1f", frame[35:18], expected_period()));
         check(error <= TOLERANCE_DEG, $sformatf("code %.2f deg against model %.2f deg", code, model));
-        if (worst) begin
-            phase_cases++;
-            if (error > code_err_deg)
-                code_err_deg = error;
-        end
+        phase_cases++;
+        if (error > code_err_deg)
+            code_err_deg = error;
         end_case($sformatf("%s  model %7.2f deg  code %7.2f deg  error %.2f deg",
                            fields(frame), model, code, error));
     endtask
@@ -258,7 +256,7 @@ module logic_tb;
         set_tone(millivolts, kilohertz);
         #(SETTLE_NS);
         measure(got_frame, cycles);
-        check_phase(got_frame, 1'b1);
+        check_phase(got_frame);
     endtask
 
     task automatic output_case(input string name, input output_mode_t mode, input real kilohertz,
@@ -322,7 +320,7 @@ module logic_tb;
         end
         check(frames == frames_before + 1, $sformatf("%0d frames, expected one", frames - frames_before));
         check(busy_cycles == 0, $sformatf("busy again for %0d clocks", busy_cycles));
-        check_phase(frames == frames_before + 1, 1'b0);
+        check_phase(frames == frames_before + 1);
     endtask
 
     // Reset asserted off the clock grid, in the window or in the frame. Every
@@ -360,7 +358,7 @@ module logic_tb;
         check(partial_frames == partial_before + in_frame,
               $sformatf("%0d partial frames", partial_frames - partial_before));
         measure(got_frame, cycles);
-        check_phase(got_frame, 1'b0);
+        check_phase(got_frame);
     endtask
 
     // A start held high through reset is no rising edge. It starts a
@@ -387,7 +385,7 @@ module logic_tb;
         check(busy_cycles == 0, $sformatf("busy for %0d clocks after the release", busy_cycles));
         #(1000.0);
         measure(got_frame, cycles);
-        check_phase(got_frame, 1'b0);
+        check_phase(got_frame);
     endtask
 
     // run

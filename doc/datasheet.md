@@ -72,6 +72,81 @@ The drawn core alone, driven with the bias block's nominal 2.5 uA and 0.9 V from
 
 The plot is made by `make sweep` (benches/sweep.py) from the schematic at tt.
 
+## Noise and supply rejection
+
+Output noise is an estimate from ngspice's .noise analysis of the whole IP with the extracted core (`make noise CORNER=...`, benches/noise.sp, run 2026-12-24 at the four corners). The same deck first drives the kit's rppd and rhigh resistors alone and compares their noise density with sqrt(4 k T R); the ratio is 1.00 for both at every corner, so the poly resistors do contribute their thermal noise. The noise is that of a 100 Ohm source per side into the differential output (outp - outn).
+
+| Vd | Density at f90, tt | Integrated 100 Hz to 1 MHz, tt | Integrated, worst corner |
+|---|---|---|---|
+| 40 mV | 3.96 uV/sqrt(Hz) at 5.43 kHz | 551 uVrms | 583 uVrms (ss_hot) |
+| 126.5 mV | 0.97 uV/sqrt(Hz) at 21.7 kHz | 264 uVrms | 279 uVrms (ss_hot) |
+| 400 mV | 0.29 uV/sqrt(Hz) at 72.5 kHz | 148 uVrms | 159 uVrms (ss_hot) |
+
+The noise is set by the quads. Each summing node carries the thermal noise of the self-conductance 4 K Vov, and the loop turns it into output voltage through 1 / G, so the density rises as the control falls. At Vd = 40 mV the summing node's 4 K Vov is about 110 times G. A 1 Vpp sine (354 mVrms) therefore sees a signal-to-noise ratio of about 56 dB over 100 Hz to 1 MHz at the low end of the control range and 68 dB at the high end. A narrowband receiver after the shifter sees far less.
+
+Supply rejection is from AC analysis with 1 V on vdda and the inputs at rest (`make psrr`, benches/psrr.sp, extracted core at tt). Because the signal gain is 0 dB, the rejection is the inverse of the gain from vdda to the output. The nominal circuit is balanced apart from the layout, so the differential figure is given as the worst of 30 mismatch samples (`signoff sim benches/datasheet.toml psrr --corner tt --samples 30`); the common-mode figure hardly moves between samples.
+
+| Rejection | Vd | 1 kHz | f90 | 1 MHz |
+|---|---|---|---|---|
+| differential, worst of 30 | 40 mV | 57.0 dB | 54.5 dB | 52.9 dB |
+| differential, worst of 30 | 126.5 mV | 71.2 dB | 58.6 dB | 56.0 dB |
+| differential, worst of 30 | 400 mV | 82.5 dB | 59.7 dB | 55.9 dB |
+| common mode | 40 mV | 45.0 dB | 37.7 dB | -0.2 dB |
+| common mode | 126.5 mV | 45.0 dB | 26.3 dB | -0.2 dB |
+| common mode | 400 mV | 45.0 dB | 15.9 dB | -0.2 dB |
+
+Note that the output common mode follows vdda at high frequency. Its rejection falls from 45 dB at 1 kHz to none at 1 MHz, so a receiver that uses one output alone needs a clean vdda, while a differential receiver removes that ripple. vddd only feeds the comparator outputs and is not part of the signal path.
+
+## Output common mode and supply current
+
+The output common mode follows vcm, which the bias block makes from its beta multiplier, and so does the supply current. Both are read in the supply bench (benches/supply.sp) over the last 50 us of its active phase, with the comparators off. The four corners are from `signoff sim signoff/epiqr.toml supply --corner CORNER` on the extracted core, and the crossings from `signoff sim benches/crossings.toml supply --corner CROSSING` on the schematic, both run 2026-12-24.
+
+| Corner | View | vcm | Output common mode | Active current |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | extracted | 0.900 V | 0.896 V | 91.3 uA |
+| ss_hot, 3.0 V, 85 C, wcs | extracted | 0.929 V | 0.927 V | 91.0 uA |
+| ss_cold, 3.0 V, -20 C, wcs | extracted | 0.935 V | 0.928 V | 72.5 uA |
+| ff_cold, 3.6 V, -20 C, bcs | extracted | 0.870 V | 0.866 V | 96.4 uA |
+| ff_cold at 85 C | extracted | 0.877 V | 0.877 V | 121.9 uA |
+| ss, 3.6 V, -20 C, wcs | schematic | 0.937 V | 0.930 V | 75.3 uA |
+| ff, 3.0 V, 85 C, bcs | schematic | 0.875 V | 0.874 V | 121.2 uA |
+| sf, 3.0 V, 85 C | schematic | 0.931 V | 0.929 V | 107.0 uA |
+| fs, 3.6 V, -20 C | schematic | 0.875 V | 0.869 V | 83.4 uA |
+| tt, wcs passives | schematic | 0.875 V | 0.871 V | 79.0 uA |
+| ss, 3.0 V, 85 C, bcs | schematic | 0.996 V | 0.995 V | 129.6 uA |
+| ff, 3.6 V, -20 C, wcs | schematic | 0.826 V | 0.820 V | 70.1 uA |
+
+The CMFB holds the output common mode within 7.2 mV of vcm everywhere. vcm itself spans 0.826 V to 0.996 V, against the 60 mV that the plan allowed, and the current reaches 129.6 uA at ss, 85 C with bcs resistors. The specification's 120 uA binds at typical only, where it is 91.3 uA. The power-down row is taken at 85 C, which is why the ff_cold corner also appears at that temperature.
+
+## Test mode and phase meter
+
+With pd low and cmp_en high, the two comparators square inp - inn and outp - outn onto cmp_in_q and cmp_out_q in the vddd domain. The phase meter (rtl/phase_meter.sv) is a separate logic block on sg13g2_stdcell, also on vddd, clocked at 10 MHz. It takes cmp_in_q on cmp_in and cmp_out_q on cmp_out, XORs them in one sg13g2_xor2_1 and passes the XOR and both inputs through two-flop synchronisers. A rising edge on start begins a measurement. The window opens on the next rising edge of cmp_in and closes on the 64th after it. Over the window the meter counts the clock cycles (n_period) and those with the XOR high (n_xor). It also counts the rising edges of cmp_out, and samples cmp_out at each rising edge of cmp_in, because an output that is dead or inverted would otherwise read close to 90 degrees.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 10 MHz |
+| rst_n | in | reset, asserted asynchronously, released on the clock |
+| start | in | a rising edge starts one measurement; ignored while busy, and a start held high through reset is not an edge |
+| cmp_in, cmp_out | in | comparator outputs, asynchronous |
+| busy | out | high from start until the last frame bit |
+| sdo, sdo_valid | out | 39-bit frame, MSB first, one bit a clock while sdo_valid is high |
+
+| Frame bits | Field |
+|---|---|
+| 38 | timeout: the window did not close within 2^18 - 1 clocks of start |
+| 37 | no_output: cmp_out rose other than 63 to 65 times in the window |
+| 36 | leading: cmp_out was high at more than 32 of the 64 rising edges of cmp_in |
+| 35:18 | n_period |
+| 17:0 | n_xor |
+
+To read a frame, sample sdo on every rising clock edge at which sdo_valid is high, shifting each bit in from the right. The frame holds a phase only when bits 38 to 36 are all zero. Then
+
+    phase (degrees of lag) = 180 n_xor / n_period,   input frequency = 64 x 10 MHz / n_period
+
+For example, n_period = 32000 and n_xor = 15520 give 87.3 degrees at 20.0 kHz. One count of n_xor is 180 / n_period degrees, 0.011 degrees at 40 kHz. Comparator offsets cancel, because they lengthen one XOR pulse of each period and shorten the other. The XOR reads the lag modulo 180 degrees, which the shifter covers from 0 at low frequency to 180 at high frequency, and the leading flag tells an output that leads (or an inverted one) from one that lags. A no_output flag means a dead or stuck output comparator. On timeout, n_period reads 2^18 - 1 and n_xor what it had counted. An input below 64 / (2^18 - 1 clocks), about 2.44 kHz, always times out, and so does a missing input. A measurement takes between 64 and 65 input periods plus a few clocks, and the frame another 40 clocks.
+
+The meter is verified in Icarus against the real-number model (`make logic`, tb/logic_tb.sv). See the Verification section below for its cases and results.
+
 ## OTA
 
 From the schematic OTA loaded with the core's quads and capacitors (`signoff sim benches/review.toml ota_loaded --corner tt --samples 30`), and from the stability bench on the extracted core.
