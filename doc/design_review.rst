@@ -54,7 +54,7 @@ The plan was reviewed before any circuit work, against the specification and the
      - high
      - The meter counts the rising edges of cmp_out and samples cmp_out at each rising edge of cmp_in; the frame carries no_output and leading flags.
      - Logic bench cases with cmp_out stuck low, stuck high and inverted; a transistor ``testmode`` run with the control reversed.
-     - Logic bench not yet run: the phase meter is not built. The transistor run with VCTRL = -126.5 mV latches the OTA (differential output near -3.2 V) and the XOR reads 90.02 degrees over the last two periods, which shows the hazard. benches/xorphase.py refuses that run (too few output crossings).
+     - Logic bench (``signoff sim signoff/epiqr.toml logic --corner tt``, the phase-meter RTL around the model in Icarus, 2026-12-24): cmp_out stuck low raises no_output at 10 and 40 kHz, stuck high raises no_output and leading, and inverted raises leading. None of the six frames comes without a flag, and the bench prints failures = 0. The transistor run with VCTRL = -126.5 mV latches the OTA (differential output near -3.2 V), so cmp_out_q stops toggling while the XOR reads 90.02 degrees over the last two periods; that is the stuck-output case of the logic bench, where no_output is raised. benches/xorphase.py refuses that run (too few output crossings).
 
 Cases that were worked through and held in the review include the wake-up, supply ramps, overload, the input common mode and the CPU time of the longest run. Two of them now have runs:
 
