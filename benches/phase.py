@@ -21,7 +21,10 @@ def release_time(time, pd):
 
 
 def measure(folder):
-    path = folder / "tran.dat"
+    return settled_phase(folder / "tran.dat")
+
+
+def settled_phase(path):
     wave = wavefile.read(path, ["vin", "vout", "pd"])
     time = wave["time"]
     hertz = wavefile.frequency(time, wave["vin"])

@@ -33,60 +33,105 @@ module epiqr_model #(
         read_params(path);
     end
 
-    // first character of a word that %s left right-aligned in a vector
-    function automatic [7:0] first_char(input reg [8*16-1:0] word);
-        first_char = 8'h00;
-        for (int i = 0; i < 16; i++)
-            if (word[8*i +: 8] != 8'h00)
-                first_char = word[8*i +: 8];
+    localparam int PARAMS = 9;
+
+    function automatic string param_name(input int index);
+        case (index)
+            0: return "k";
+            1: return "v0";
+            2: return "vov";
+            3: return "c1";
+            4: return "c2";
+            5: return "ctot";
+            6: return "a0";
+            7: return "wt";
+            default: return "t_bias";
+        endcase
     endfunction
 
     task automatic read_params(input string path);
-        int fd, found, fields;
-        reg [8*200-1:0] line;
-        reg [8*16-1:0] name;
+        int fd, fields, index, number;
+        string line, name, rest;
         real value;
+        real values[PARAMS];
+        bit seen[PARAMS];
+        byte first;
+
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "epiqr_model: cannot open %0s", path);
-        found = 0;
-        while ($fgets(line, fd)) begin
-            name = '0;
-            fields = $sscanf(line, "%s %f", name, value);
+        number = 0;
+        while ($fgets(line, fd) > 0) begin
+            number++;
 
             // blank and comment lines
-            if (fields <= 0 || first_char(name) == "#")
+            first = " ";
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") begin
+                    first = line[i];
+                    break;
+                end
+            if (first == " " || first == "#")
                 continue;
 
+            // exactly a name and a number, nothing after
+            fields = $sscanf(line, "%s %f %s", name, value, rest);
             if (fields != 2)
-                $fatal(1, "epiqr_model: unreadable line in %0s: %0s", path, line);
-            if      (name == "k")      k = value;
-            else if (name == "v0")     v0 = value;
-            else if (name == "vov")    vov = value;
-            else if (name == "c1")     c1 = value;
-            else if (name == "c2")     c2 = value;
-            else if (name == "ctot")   ctot = value;
-            else if (name == "a0")     a0 = value;
-            else if (name == "wt")     wt = value;
-            else if (name == "t_bias") t_bias = value;
-            else $fatal(1, "epiqr_model: unknown parameter %0s in %0s", name, path);
-            found++;
+                $fatal(1, "epiqr_model: %0s:%0d: expected 'name value': %0s", path, number, line);
+            index = -1;
+            for (int i = 0; i < PARAMS; i++)
+                if (name == param_name(i))
+                    index = i;
+            if (index < 0)
+                $fatal(1, "epiqr_model: %0s:%0d: unknown parameter %0s", path, number, name);
+            if (seen[index])
+                $fatal(1, "epiqr_model: %0s:%0d: %0s given twice", path, number, name);
+            seen[index] = 1;
+            values[index] = value;
         end
         $fclose(fd);
-        if (found != 9)
-            $fatal(1, "epiqr_model: %0s holds %0d lines for the 9 parameters", path, found);
-        if (k <= 0 || vov <= 0 || c1 <= 0 || c2 <= 0 || ctot <= 0 || a0 <= 1 || wt <= 0 || t_bias < 0)
-            $fatal(1, "epiqr_model: a parameter in %0s is out of range", path);
+
+        for (int i = 0; i < PARAMS; i++)
+            if (!seen[i])
+                $fatal(1, "epiqr_model: %0s has no %0s", path, param_name(i));
+        k = values[0];
+        v0 = values[1];
+        vov = values[2];
+        c1 = values[3];
+        c2 = values[4];
+        ctot = values[5];
+        a0 = values[6];
+        wt = values[7];
+        t_bias = values[8];
+
+        // written so that a NaN fails too
+        if (!(k > 0.0 && k < 1e-3))
+            $fatal(1, "epiqr_model: %0s: k = %g A/V^2 is out of range", path, k);
+        if (!(v0 > -0.1 && v0 < 0.1))
+            $fatal(1, "epiqr_model: %0s: v0 = %g V is out of range", path, v0);
+        if (!(vov > 0.0 && vov < 5.0))
+            $fatal(1, "epiqr_model: %0s: vov = %g V is out of range", path, vov);
+        if (!(c1 > 0.0 && c1 < 1e-9 && c2 > 0.0 && c2 < 1e-9))
+            $fatal(1, "epiqr_model: %0s: c1 = %g F or c2 = %g F is out of range", path, c1, c2);
+        if (!(ctot >= c1 + c2 && ctot < 1e-9))
+            $fatal(1, "epiqr_model: %0s: ctot = %g F is out of range (at least c1 + c2)", path, ctot);
+        if (!(a0 > 1.0 && a0 < 1e12))
+            $fatal(1, "epiqr_model: %0s: a0 = %g is out of range", path, a0);
+        if (!(wt > 0.0 && wt < 1e12))
+            $fatal(1, "epiqr_model: %0s: wt = %g rad/s is out of range", path, wt);
+        if (!(t_bias >= 0.0 && t_bias < 1e-3))
+            $fatal(1, "epiqr_model: %0s: t_bias = %g s is out of range", path, t_bias);
     endtask
 
     // Loop with the real quads, A(s) = A0 / (1 + s A0 / wt):
     //   H(s) = (G - s C1) / ((G + s C2) + (Gs + s Ctot) / A(s)),  G = K (Vd - V0),  Gs = 4 K Vov
-    //        = (b0 + b1 s) / (a0_s + a1_s s + a2_s s^2)
+    //        = (b0 + b1 s) / (d0 + d1 s + d2 s^2)
     // stepped with the bilinear transform s = (2 / T) (z - 1) / (z + 1).
     real g, gs, b0, b1, d0, d1, d2;
     real n0, n1, n2, m0, m1, m2;
     real x1, x2, y1, y2;
     real t_step;
+    real vd_now;
 
     function automatic void coefficients(input real vd);
         real two_t;
@@ -109,30 +154,47 @@ module epiqr_model #(
 
     // power-down, then the bias delay, then the all-pass from balance
     real released_at;
-    bit running;
+    bit held, running;
 
     initial begin
         t_step = STEP_NS * 1e-9;
         vout = 0.0;
         x1 = 0.0; x2 = 0.0; y1 = 0.0; y2 = 0.0;
+        held = 1;
         running = 0;
         released_at = 0.0;
+        vd_now = 0.0;
     end
 
-    always @(pd)
-        if (!pd)
-            released_at = $realtime * 1e-9;
-
+    // The release is taken at the first step that sees pd low, never from an
+    // event on pd, which could fall in the same time slot as a step in either
+    // order.
     always #(STEP_NS) begin
         if (pd) begin
+            held = 1;
             running = 0;
-        end else if (!running && $realtime * 1e-9 - released_at >= t_bias) begin
+        end else if (held) begin
+            held = 0;
+            released_at = $realtime * 1e-9;
+        end
+
+        // The output and the summing nodes are held in balance until the OTA
+        // drives, while C1 follows the input. The loop therefore starts with
+        // the present input in its history and the output at zero, not from
+        // a step of the whole input.
+        if (!pd && !running && $realtime * 1e-9 - released_at >= t_bias) begin
             running = 1;
-            x1 = 0.0; x2 = 0.0; y1 = 0.0; y2 = 0.0;
+            x1 = vin; x2 = vin; y1 = 0.0; y2 = 0.0;
+            coefficients(vctrl);
+            vd_now = vctrl;
         end
 
         if (running) begin
-            coefficients(vctrl);
+            // the coefficients change only with the control
+            if (vctrl != vd_now) begin
+                coefficients(vctrl);
+                vd_now = vctrl;
+            end
             vout = (n0 * vin + n1 * x1 + n2 * x2 - m1 * y1 - m2 * y2) / m0;
             x2 = x1; x1 = vin;
             y2 = y1; y1 = vout;
