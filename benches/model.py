@@ -23,7 +23,6 @@ POINTS = {"lo": 0.04, "mid": 0.1265, "hi": 0.4}
 # parameter file, in the model's order
 PARAMETERS = ["k", "v0", "vov", "c1", "c2", "ctot", "a0", "wt", "t_bias"]
 
-STEP_S = 10e-9
 SUM_POINTS = 5
 WAKE_RELEASE_S = 10e-6
 WAKE_PERIODS = 5
@@ -347,7 +346,7 @@ class Model:
         """f90 from tones: a grid around the guess, then a fine grid around the
         crossing, each read by interpolation in log frequency."""
         centre = guess
-        for attempt in range(4):
+        for _ in range(4):
             grid = [centre * 3 ** (step / 4) for step in range(-4, 5)]
             phases = [reading[0] for reading in self.tones(tag, vd, grid)]
             try:

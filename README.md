@@ -32,7 +32,7 @@ The project needs these tools, which come with the machine image and not from a 
 
 ## Results
 
-From `signoff run signoff/epiqr.toml` and `signoff run signoff/core.toml` on 2026-12-24 (their spec/table.md). The view says what was simulated: "extracted core" is the core extracted from its layout, with the bias block and the comparators still schematic; "schematic" is the whole IP as schematic with estimated wire loads. No figure comes from the model yet.
+From `signoff run signoff/epiqr.toml` and `signoff run signoff/core.toml` on 2026-12-24 (their spec/table.md). The view says what was simulated: "extracted core" is the core extracted from its layout, with the bias block and the comparators still schematic; "schematic" is the whole IP as schematic with estimated wire loads. The model row comes from the model bench alone at the four corners (`make model-sweep`), not from that run.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -53,10 +53,10 @@ From `signoff run signoff/epiqr.toml` and `signoff run signoff/core.toml` on 202
 | bias start-up | at most 20 us | 0.15 us | tt | schematic (bias block) |
 | comparator and XOR phase at 40 kHz | at most 3 deg | 0.00 deg | tt | extracted core |
 | core DRC and LVS | clean, match | clean, match | | layout |
-| model against transistors on f90 | at most 4 % | not built | | |
+| model against transistors on f90, VCTRL = 40, 126.5 and 400 mV | at most 4 % | 0.32 % | ss_cold | model against extracted core |
 | phase-meter logic, reset test and flow | | not built | | |
 
-The real-number model and the phase-meter logic are not built yet and stand in signoff/pending, as do the faults that wait for them. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
+The phase-meter logic is not built yet and stands in signoff/pending, as does the fault that waits for it. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
 `.ci/run` on a clean clone, with an empty HOME, took 3 min 54 s on 8 cores on 2026-12-24, against a budget of 20 minutes.
 
@@ -66,7 +66,8 @@ The real-number model and the phase-meter logic are not built yet and stand in s
 |---|---|
 | cells/ | subcircuits: mrc, ota, cmfb, bias, comparator, core, epiqr |
 | layout/ | the core's layout script (core.py with one module per group), its picture and our own rule checks |
-| benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration |
+| benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration, the model bench and its Icarus testbenches |
+| model/ | the real-number model and its tt parameter file |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | tests of the measurement scripts and of the rule checks, planted faults (faults/), own inputs (cases/) |
 | doc/ | datasheet, design review record, failure notes, plots |

@@ -1,6 +1,6 @@
 # EPIQR datasheet
 
-EPIQR is a fully balanced first-order all-pass filter whose 90-degree frequency is set by a differential control voltage. It gives a unit-gain copy of its input that lags by exactly 90 degrees at f90, which the control tunes from 10 kHz to 40 kHz at every corner. The shifter core (both quads, the capacitor array, the OTA and the CMFB) is drawn, and the figures of the whole IP below are simulated with the core extracted from that layout, while the bias block and the two comparators are still schematic with estimated wire loads. Each table names its view and its run. No figure comes from the real-number model, which is not built yet.
+EPIQR is a fully balanced first-order all-pass filter whose 90-degree frequency is set by a differential control voltage. It gives a unit-gain copy of its input that lags by exactly 90 degrees at f90, which the control tunes from 10 kHz to 40 kHz at every corner. The shifter core (both quads, the capacitor array, the OTA and the CMFB) is drawn, and the figures of the whole IP below are simulated with the core extracted from that layout, while the bias block and the two comparators are still schematic with estimated wire loads. Each table names its view and its run. The figures of the real-number model, and the transistor figures that it is compared with, are in their own section.
 
 ## Operation
 
@@ -83,6 +83,73 @@ From the schematic OTA loaded with the core's quads and capacitors (`signoff sim
 | input offset sigma | 0.42 mV | ota_loaded, tt, 30 samples |
 | loop gain at 0.1 f90, VCTRL = 40 mV | 48.2 dB | stab, tt, extracted core |
 | smallest vds - vdsat of the saturated devices, 1 Vpp plus offset | 152 mV (tt), 125 mV (ss_cold) | headroom, schematic |
+
+## Real-number model
+
+model/epiqr_model.sv is a SystemVerilog real-number model of the shifter, for the phase-meter testbench and for records too long for transistors. It computes the loop with the real quads and a one-pole OTA,
+
+    H(s) = (G - s C1) / ((G + s C2) + (4 K Vov + s Ctot) / A(s)),   G = K (Vd - V0),   A(s) = A0 / (1 + s A0 / wt)
+
+stepped with the bilinear transform every 10 ns (parameter STEP_NS). When pd falls, the output stays at zero for t_bias. The loop then starts with the output at zero and the present input already on C1, which is the state that power-down leaves in the transistors, since the OTA holds the summing nodes and the outputs in balance while the input quad keeps C1 charged. The comparators square vin and vout while cmp_en is high and pd low.
+
+| Port | Type | Meaning |
+|---|---|---|
+| vin | input real | inp - inn, V |
+| vctrl | input real | vctrlp - vctrln, V |
+| pd, cmp_en | input bit | power-down, test mode |
+| vout | output real | outp - outn, V |
+| cmp_in_q, cmp_out_q | output bit | squared input and output, low when off |
+
+The parameters are read from the file named by `+epiqr_params=FILE`, one `name value` line each in SI units, with `#` comment lines. A missing file, an unknown, repeated or missing name, anything after the value, and a value out of range (for example a Ctot below C1 + C2) stop the simulation with $fatal. model/params_tt.txt is the tt set, written by `make model-params`.
+
+### Parameters
+
+The model bench (`make model CORNER=tt`, command benches/model.py) takes every parameter from block runs at the same corner, on the extracted core with the bias block and comparators as schematic. Each run's deck, log and waveform stay in the bench's run folder.
+
+| Name | Unit | Meaning | Block run |
+|---|---|---|---|
+| k, v0 | A/V2, V | G = K (Vd - V0) of the quads | model_sum: transfer conductance of both quads at Vd = 40, 70, 126.5, 225 and 400 mV, fitted on the relative error |
+| vov | V | quad overdrive | model_sum: self-conductance of a summing node, which is 4 K Vov |
+| c1, c2 | F | input and feedback capacitance | model_sum: transfer capacitance from the input pins and from the output pins, at 10 kHz |
+| ctot | F | all capacitance at a summing node, OTA gates included | model_sum: self-capacitance, at 10 kHz |
+| a0 | V/V | loaded OTA DC gain | model_ota: (outp - outn) / (sump - sumn) in the whole IP at 0.01 Hz, Vd = 40 mV |
+| wt | rad/s | loaded OTA gain-bandwidth | model_ota: the same gain times omega at 100 kHz |
+| t_bias | s | pd release until the output follows the all-pass | model_bias: DC input through the release, Vd = 400 mV |
+
+model_sum holds every pin of the core with a source and reads the differential current into the summing nodes. The pins are held at the common modes that the whole IP has in model_ota, because the designed offset V0 = epsilon Vov follows the channel potential of the quads, and the CMFB puts the outputs 34 mV below 0.9 V at ff_cold and 27 mV above it at ss_hot. With every pin at 0.9 V the model missed f90 at 40 mV by 1.3 percent at those corners.
+
+For t_bias, a 0.2 V differential input stays on through power-down, and after the release the output of the whole IP should rise as vin (1 - exp(-(t - t_bias) / tau)). t_bias and tau are taken from the last crossings of 50 and 90 percent of the final value. At tt the output first moves about 3.5 us after the release and then jumps onto that curve, so t_bias (2.0 us) is the delay of the equivalent rise and not the first movement.
+
+### Model against transistors
+
+The bench runs the whole IP in AC with the ac bench's deck (100 Ohm sources, 1 pF loads) and reads the model's f90 from tones in Icarus. It does not compute f90 from the parameters. Each tone drives its own model instance, and the phase of vout against vin is taken by correlation over whole periods after twelve time constants of the pole, in two windows that must agree within 0.01 degrees. Nine tones spread over a factor of 9 around the transistor f90 bracket the crossing of -90 degrees, five tones 1 percent apart then pin it down by interpolation in log frequency, and a last tone at the result must read -90 degrees within 0.02 degrees. The row model_f90 takes the largest of the three errors by size.
+
+From the model bench at each corner (`make model-sweep`, build/model-sweep/spec/model/CORNER):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| K (uA/V2) | 5.341 | 3.702 | 6.420 | 7.685 |
+| V0 (mV) | 11.09 | 11.30 | 9.07 | 10.88 |
+| Vov (V) | 0.796 | 0.811 | 0.661 | 0.782 |
+| C1 (pF) | 4.497 | 4.945 | 4.942 | 4.049 |
+| C2 (pF) | 4.370 | 4.803 | 4.802 | 3.937 |
+| Ctot (pF) | 12.83 | 13.57 | 13.58 | 12.17 |
+| A0 (dB) | 116.6 | 125.5 | 124.2 | 105.4 |
+| wt / 2 pi (MHz) | 15.45 | 11.76 | 13.18 | 20.96 |
+| t_bias (us) | 2.04 | 1.17 | 3.12 | 2.39 |
+| f90 at 40 mV, model / extracted (kHz) | 5.433 / 5.430 | 3.411 / 3.408 | 6.350 / 6.340 | 8.717 / 8.709 |
+| f90 at 126.5 mV, model / extracted (kHz) | 21.66 / 21.70 | 13.67 / 13.69 | 24.06 / 24.13 | 34.54 / 34.62 |
+| f90 at 400 mV, model / extracted (kHz) | 72.64 / 72.49 | 45.96 / 45.90 | 79.64 / 79.39 | 115.6 / 115.3 |
+| f90_err_pct (limit 4 %) | 0.21 | 0.14 | 0.32 | 0.26 |
+| wake-up, model / extracted (us) | 24.58 / 24.61 | 44.96 / 45.03 | 20.94 / 21.03 | 26.17 / 26.20 |
+
+The wake-up pair comes from a 1 Vpp tone at the transistor f90 for Vd = 126.5 mV, with pd released at 10 us and five periods after it. The model and the whole IP are read alike, as the tran bench reads its run (benches/phase.py): the phase at each output zero crossing against the last input crossing of the same direction, the settled phase as the mean of the last four readings, and the wake-up as the time from the release to the first reading after which all stay within 2 degrees. This run is shorter than the tran bench's and releases at another point of the tone, so its wake-up is not the row's figure.
+
+The gain agrees less well than f90. Between 0.1 and 10 f90 the model stays within 0.14 dB of 0 dB, while the extracted IP reads up to +0.18 dB (ff_cold) and -0.20 dB (ss_hot) at 0.1 f90 and 40 mV, and about +0.11 dB at 10 f90 and 400 mV. The low-frequency part comes from the two quads sitting at different channel potentials (input 0.9 V, output at the CMFB's level), so that their V0 differ and G_in / G_fb departs from 1 by up to 2.2 percent at 40 mV. The model has one V0 for both and cannot show it. The part at 10 f90 is beyond its one-pole OTA.
+
+![f90 against VCTRL, model and extracted IP, at the four corners](f90_corners.png)
+
+The plot and doc/f90_corners.csv are made by `make model-sweep`: the model bench at the four corners, then the model alone at 14 control values from 25 to 500 mV with the parameters of each corner, by the same tone search. The circles are the extracted IP's points from the same runs.
 
 ## Layout
 
