@@ -55,3 +55,19 @@ With the drawn core, some operating points of the ac, stab, thd and tran decks a
 ## First assembly of the drawn core
 
 Two faults showed in the first LVS of the assembled core. The sump branch to its pin beside the OTA gates had its via above the end of the vertical Metal4 run, so the pin sat on a piece of its own. And the OTA's vssa pin reached the other groups' ties only through the substrate, which LVS refuses; a Metal2 track just above the OTA now joins the OTA, the CMFB and the capacitor array's upper tie.
+
+## A start held through reset began a measurement
+
+The start synchroniser and its edge register reset to zero, so a start input that was high while rst_n was low looked like a rising edge two clocks after the release, and the meter began a measurement nobody asked for (busy for 195 clocks in the logic bench's start_held_at_reset case). They now reset to one, so only a real rising edge after the release starts the meter.
+
+## Kept XOR cell without supplies in the flow
+
+The flow marks u_xor, the sg13g2_xor2_1 ahead of the synchronisers, as do-not-touch so that synthesis and repair keep the gate of the transistor benches. Global connection skips such an instance, so the first routed block had u_xor without VDD and VSS. flow/keep.tcl now connects its supplies before it protects the instance.
+
+## Model wake-up kicked by the input
+
+The first model started the loop from an empty history after t_bias, so the input present at that moment looked like a step and kicked the output by -(C1/C2) vin. In the transistors, C1 follows the input through power-down while the OTA holds the summing nodes and outputs in balance. The model now starts with the present input in its history and the output at zero, and its wake-up agrees with the extracted IP within 0.1 us. Its release was also taken from an event on pd, which could fall in the same time slot as a model step in either order and skip t_bias; it is now taken at the first step that sees pd low.
+
+## Model parameters at the wrong common mode
+
+The quads' designed offset V0 = epsilon Vov follows their channel potential, and the CMFB puts the outputs 34 mV below 0.9 V at ff_cold and 27 mV above it at ss_hot. With every pin of the block run at 0.9 V the model missed f90 at 40 mV by 1.3 percent at those corners. benches/model_sum.sp now holds the pins at the common modes that the whole IP has in benches/model_ota.sp.
