@@ -205,3 +205,49 @@ Each block's shortest bench ran once at the crossings of the specification's ran
      - 123 mV
 
 No block stopped working at a crossing, and every row of the specification that applies there holds. Two figures follow the beta multiplier and are recorded rather than mended. The active current reaches 129.6 uA with slow MOS at 85 C and bcs resistors and 121.2 uA at ff, 3.0 V, 85 C; the specification's 120 uA binds at typical only, where it is 91 uA. The common-mode reference vcm spans 0.826 V (ff MOS, wcs) to 0.996 V (ss MOS, 85 C, bcs) against the plan's 60 mV, The larger gain deviations at those two crossings (0.63 and 0.47 dB, at Vd = 40 mV) are likely its effect, since the quads' designed offset V0 = epsilon Vov follows their channel voltage and the output common mode then differs from the 0.9 V input common mode; no run has separated the two.
+
+Model and phase meter
+=====================
+
+The real-number model, the phase meter, its testbenches and its flow were built last, against the extracted core. The findings of that step are below. Every result is from ``signoff run signoff/epiqr.toml`` on 2026-12-24 unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 22 18 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 13
+     - A start input held high through reset looked like a rising edge two clocks after the release, because the start synchroniser reset to zero. The meter then began a measurement that nobody had asked for.
+     - medium
+     - The start synchroniser and its edge register reset to one.
+     - Logic bench case start_held_at_reset.
+     - No measurement after the release; the following frame reads 127.10 degrees against the model's 127.07.
+   * - 14
+     - The flow protects the kept XOR (u_xor) from synthesis and repair, and global connection skips a protected instance, so the first routed block had u_xor without supplies.
+     - high
+     - flow/keep.tcl connects its supplies before it protects it.
+     - ``flow`` bench; the final block was inspected for both supply pins of u_xor in the flow's run.
+     - Connected; violations 0.
+   * - 15
+     - The model's quad parameters taken with every pin at 0.9 V missed f90 at 40 mV by 1.3 percent at ss_hot and ff_cold, where the CMFB puts the outputs 27 mV above and 34 mV below 0.9 V and V0 follows the channel potential.
+     - medium
+     - benches/model_sum.sp holds the pins at the common modes of the whole IP in benches/model_ota.sp.
+     - ``model`` at every corner.
+     - f90_err_pct 0.21, 0.14, 0.32 and 0.26 percent at tt, ss_hot, ss_cold and ff_cold.
+   * - 16
+     - The model has one V0 for both quads, while the two sit at different channel potentials, so it cannot show the gain error that follows. The extracted IP reads up to +0.18 dB (ff_cold) and -0.20 dB (ss_hot) at 0.1 f90 and 40 mV, where the model stays within 0.14 dB.
+     - low
+     - Not mended: the gain is printed by the model bench but not held to a limit. A second V0 would need a new parameter and a block run for each quad.
+     - ``model`` at every corner.
+     - Recorded in the datasheet's model section.
+   * - 17
+     - The flow's KLayout DRC runs the kit's global and windowed density rules, which a block without fill cannot meet (14 items).
+     - low
+     - Not counted as violations, because density is checked on the whole chip after fill. The flow bench prints the items by rule.
+     - ``flow``.
+     - 14 density items printed, 0 other violations.

@@ -32,7 +32,7 @@ The project needs these tools, which come with the machine image and not from a 
 
 ## Results
 
-From `signoff run signoff/epiqr.toml` and `signoff run signoff/core.toml` on 2026-12-24 (their spec/table.md). The view says what was simulated: "extracted core" is the core extracted from its layout, with the bias block and the comparators still schematic; "schematic" is the whole IP as schematic with estimated wire loads. The model row comes from the model bench alone at the four corners (`make model-sweep`), not from that run.
+From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS) on 2026-12-24, from their spec/table.md. The view says what was simulated. "Extracted core" is the core extracted from its layout, with the bias block and the comparators still schematic (signoff's table calls these rows "met on the schematic" because those two blocks are not drawn). "Schematic" is a block as schematic with estimated wire loads, "model" the real-number model in Icarus, "RTL" the phase meter in Icarus and "routed block" the phase meter after the OpenROAD flow.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -54,9 +54,14 @@ From `signoff run signoff/epiqr.toml` and `signoff run signoff/core.toml` on 202
 | comparator and XOR phase at 40 kHz | at most 3 deg | 0.00 deg | tt | extracted core |
 | core DRC and LVS | clean, match | clean, match | | layout |
 | model against transistors on f90, VCTRL = 40, 126.5 and 400 mV | at most 4 % | 0.32 % | ss_cold | model against extracted core |
-| phase-meter logic, reset test and flow | | not built | | |
+| phase-meter testbench against the model | no failure | 0 failures in 19 cases | | RTL and model |
+| 64-period phase code against the model phase | at most 3 deg | 0.034 deg | | RTL and model |
+| outputs unknown after reset | none | 0 | | RTL |
+| routing and DRC violations | none | 0 (14 chip-level density items not counted) | | routed block |
+| setup slack, slow Liberty corner, 5 % derate | at least 0 | 4.623 ns | | routed block |
+| hold slack, fast Liberty corner, 5 % derate | at least 0 | 0.095 ns | | routed block |
 
-The phase-meter logic is not built yet and stands in signoff/pending, as does the fault that waits for it. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
+The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.70 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. The only open item is the THD stretch target, printed in signoff/pending. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make noise`, `make psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
 `.ci/run` on a clean clone, with an empty HOME, took 3 min 54 s on 8 cores on 2026-12-24, against a budget of 20 minutes.
 
@@ -66,11 +71,10 @@ The phase-meter logic is not built yet and stands in signoff/pending, as does th
 |---|---|
 | cells/ | subcircuits: mrc, ota, cmfb, bias, comparator, core, epiqr |
 | rtl/ | the test-mode phase meter |
-| model/ | the real-number model of the shifter and its parameters |
 | tb/ | the phase meter's testbench against the model, its Icarus reset test and their runner |
 | layout/ | the core's layout script (core.py with one module per group), its picture and our own rule checks |
 | benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration, the model bench and its Icarus testbenches |
-| model/ | the real-number model and its tt parameter file |
+| model/ | the real-number model of the shifter and its generated tt parameter file |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | flow/ | the phase meter's OpenROAD flow: settings, constraints, step hooks, report reader and layout picture |
 | tests/ | tests of the measurement scripts and of the rule checks, planted faults (faults/), own inputs (cases/) |

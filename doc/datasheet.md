@@ -63,6 +63,17 @@ From `signoff run signoff/epiqr.toml` on 2026-12-24, at tt (3.3 V, 27 C), ss_hot
 | CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.5 deg | 73.9 deg (ff_cold) | at least 55 deg |
 | bias start-up | pd release and 1 ms supply ramp | 0.15 us | 0.15 us (tt) | at most 20 us |
 | test-mode phase error | comparators and XOR, 40 kHz | 0.00 deg | | at most 3 deg |
+| model f90 against the extracted IP | VCTRL = 40, 126.5 and 400 mV | 0.21 % | 0.32 % (ss_cold) | at most 4 % |
+| phase-meter testbench | 19 cases against the model | 0 failures | | none |
+| phase code against the model | 64 periods, 12 cases that read a phase | 0.034 deg | | at most 3 deg |
+| phase meter in Icarus | outputs unknown after reset | 0 bits | | none |
+| phase meter through OpenROAD | routing and DRC violations | 0 | | none |
+| phase meter through OpenROAD | setup slack, slow Liberty corner, 5 % derate | 4.62 ns | | at least 0 |
+| phase meter through OpenROAD | hold slack, fast Liberty corner, 5 % derate | 0.095 ns | | at least 0 |
+
+The model row compares the real-number model with the extracted IP (see the model's section). The phase-meter rows are RTL in Icarus (testbench and reset test) and the routed block from the stock OpenROAD flow on sg13g2_stdcell, which times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+
+The wake-up is read as in the tran bench (benches/phase.py): the output phase is taken at each zero crossing of the output, and the figure is the time from the pd release to the first reading after which every reading stays within 2 degrees of the settled phase. Readings come every half period, 25 us at 20 kHz, so the figure is an upper bound resolved to half a period. That is why it reads 37.7 us at every corner, the second reading after the release, and the output may have settled as early as the reading before it. The model bench runs the model and the extracted IP side by side with a tone at the mid-control f90 and reads both the same way. At tt the model gives 24.6 us and the extracted IP 24.6 us, with the same half-period resolution (23 us at 21.7 kHz). Within that, the model's wake-up is t_bias (2.0 us at tt) and then the all-pass transient from balance, whose time constant is 1 / (2 pi f90), 7.3 us at 21.7 kHz.
 
 The THD stretch target of -55 dBc is met only at ss_hot at both ends and at tt at 400 mV; it is missed at ss_cold (-50.3 and -52.1 dBc), ff_cold (-52.4 and -54.4 dBc) and at tt at 40 mV (-53.5 dBc). Over 30 mismatch samples on the extracted core, f90 at 40 mV stays at or below 8.80 kHz at ff_cold and f90 at 400 mV at or above 45.67 kHz at ss_hot (`signoff sim signoff/epiqr.toml ac --corner ff_cold --samples 30`, and the same at ss_hot).
 
@@ -71,6 +82,10 @@ The drawn core alone, driven with the bias block's nominal 2.5 uA and 0.9 V from
 ![Phase and gain against frequency over the VCTRL range](sweep.png)
 
 The plot is made by `make sweep` (benches/sweep.py) from the schematic at tt.
+
+![Gain over the 30 mismatch samples at tt](gain_mismatch.png)
+
+The gain of each of the 30 mismatch samples of the gain_flat row, on the extracted core at tt, against frequency over each sample's own f90, is made by `make mismatch-plot` (benches/mismatch.py reading the ac bench's responses, run 2026-12-24). The spread at 40 mV and low frequency comes from the offsets of the two quads. A difference dV0 between them sets the low-frequency gain to about 1 + dV0 / (Vd - V0), and Vd - V0 is only 29 mV at the low end of the control range. The worst samples reach 0.53 dB at 40 mV, 0.15 dB at 126.5 mV and 0.11 dB at 400 mV, which the sign-off run reads too.
 
 ## Noise and supply rejection
 
@@ -145,7 +160,40 @@ To read a frame, sample sdo on every rising clock edge at which sdo_valid is hig
 
 For example, n_period = 32000 and n_xor = 15520 give 87.3 degrees at 20.0 kHz. One count of n_xor is 180 / n_period degrees, 0.011 degrees at 40 kHz. Comparator offsets cancel, because they lengthen one XOR pulse of each period and shorten the other. The XOR reads the lag modulo 180 degrees, which the shifter covers from 0 at low frequency to 180 at high frequency, and the leading flag tells an output that leads (or an inverted one) from one that lags. A no_output flag means a dead or stuck output comparator. On timeout, n_period reads 2^18 - 1 and n_xor what it had counted. An input below 64 / (2^18 - 1 clocks), about 2.44 kHz, always times out, and so does a missing input. A measurement takes between 64 and 65 input periods plus a few clocks, and the frame another 40 clocks.
 
-The meter is verified in Icarus against the real-number model (`make logic`, tb/logic_tb.sv). See the Verification section below for its cases and results.
+### Verification of the meter
+
+The testbench (tb/logic_tb.sv, `make logic`) runs the RTL around the real-number model with the tt parameters in Icarus. The model's comparators drive cmp_in and cmp_out, and the bench measures the model's own phase from the zero crossings of vin and vout, which the 64-period code must match within 3 degrees with no flag and with n_period within 2 clocks of 64 periods. None of the tone periods is a whole number of clocks. From `signoff run signoff/epiqr.toml` on 2026-12-24 (build/signoff/epiqr/spec/logic/tt):
+
+| Cases | Condition | Result |
+|---|---|---|
+| 8 phase cases | VCTRL from 40 to 400 mV, tones from 6.1 to 77.3 kHz, lag from 9.6 to 173.0 degrees | flags clear, code within 0.01 deg of the model |
+| cmp_out stuck low | 10 and 40 kHz | no_output |
+| cmp_out stuck high | 10 and 40 kHz | no_output and leading |
+| cmp_out inverted | 10 and 40 kHz | leading |
+| start while busy | 37.3 kHz | ignored, one frame |
+| reset in the window, reset in the frame | 41.9 kHz | outputs clear at once, the next frame whole and within 0.03 deg |
+| start held high through reset | 43.1 kHz | no measurement after the release |
+| no input | cmp_en low | timeout and no_output, frame after 2^18 clocks |
+
+All 19 cases pass (failures = 0), and the largest code error over the 12 cases that read a phase is 0.034 degrees. The Icarus reset test (tb/reset_tb.sv, `make reset`) drives the inputs unknown or random through each reset, releases it off the clock grid, and asserts it in the middle of a window and of a frame; over 37,417 clock cycles after the releases no output bit is unknown (x_outputs = 0).
+
+### Phase meter layout
+
+The stock OpenROAD flow (flow/, `make flow`) takes the RTL to a routed block on sg13g2_stdcell in about 2.5 minutes on 2 threads. It repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 percent derate and a 10 MHz clock. The asynchronous inputs (rst_n, start, cmp_in, cmp_out) enter synchronisers and are bounded at 5 ns from their pins, with no hold check. The outputs come from registers and leave 80 percent of the period to the reader. From `signoff run signoff/epiqr.toml` on 2026-12-24 (build/signoff/epiqr/spec/flow/tt):
+
+| Figure | Value |
+|---|---|
+| die | 48,349 um2 (220 by 220 um), pins on the top and bottom edges |
+| standard cells | 943 without fillers, 141 of them flip-flops; 15,025 um2, 45 % of the core |
+| routing and DRC violations | 0 |
+| setup slack, slow corner | 4.62 ns, on the 5 ns bound of the asynchronous inputs |
+| hold slack, fast corner | 0.095 ns |
+
+The flow's KLayout DRC also runs the kit's global and windowed density rules (AFil, M1 to M5, TopMetal1 and 2). A block without fill cannot meet them, and they are checked on the whole chip after fill, so their 14 items are printed by the flow bench but not counted. No LVS of the block is run, because the flow's own LVS step fails as installed.
+
+![Routed phase meter](phase_meter_layout.png)
+
+The picture is made by `make flow-png` (flow/picture.py) from the flow's GDS.
 
 ## OTA
 
@@ -199,7 +247,7 @@ For t_bias, a 0.2 V differential input stays on through power-down, and after th
 
 The bench runs the whole IP in AC with the ac bench's deck (100 Ohm sources, 1 pF loads) and reads the model's f90 from tones in Icarus. It does not compute f90 from the parameters. Each tone drives its own model instance, and the phase of vout against vin is taken by correlation over whole periods after twelve time constants of the pole, in two windows that must agree within 0.01 degrees. Nine tones spread over a factor of 9 around the transistor f90 bracket the crossing of -90 degrees, five tones 1 percent apart then pin it down by interpolation in log frequency, and a last tone at the result must read -90 degrees within 0.02 degrees. The row model_f90 takes the largest of the three errors by size.
 
-From the model bench at each corner (`make model-sweep`, build/model-sweep/spec/model/CORNER):
+From the model bench at each corner (`make model-sweep`, build/model-sweep/spec/model/CORNER). The model bench of `signoff run signoff/epiqr.toml` on 2026-12-24 printed the same figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
