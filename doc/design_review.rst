@@ -231,7 +231,7 @@ The real-number model, the phase meter, its testbenches and its flow were built 
      - The flow protects the kept XOR (u_xor) from synthesis and repair, and global connection skips a protected instance, so the first routed block had u_xor without supplies.
      - high
      - flow/keep.tcl connects its supplies before it protects it.
-     - ``flow`` bench; the final block was inspected for both supply pins of u_xor in the flow's run.
+     - ``flow`` bench; the pins of u_xor read from the sign-off run's final database (6_final.odb) with OpenROAD.
      - Connected; violations 0.
    * - 15
      - The model's quad parameters taken with every pin at 0.9 V missed f90 at 40 mV by 1.3 percent at ss_hot and ff_cold, where the CMFB puts the outputs 27 mV above and 34 mV below 0.9 V and V0 follows the channel potential.
