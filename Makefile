@@ -60,7 +60,7 @@ flow:
 	flow/run.sh build/flow
 
 flow-png: flow
-	$(KLAYOUT) -r flow/picture.py -rd input=$(FLOW_GDS) -rd output=doc/phase_meter_layout.png
+	$(KLAYOUT) -r layout/picture.py -rd input=$(FLOW_GDS) -rd output=doc/phase_meter_layout.png -rd width=640 -rd height=640 -rd text=false
 
 # corner crossings on the schematic, outside CI
 crossings:

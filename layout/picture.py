@@ -1,17 +1,20 @@
-# Picture of a drawn cell for the datasheet
+# Picture of a layout for the datasheet
 # Run: klayout -zz -r layout/picture.py -rd input=build/gds/core.gds -rd output=doc/core_layout.png
+# Optional: -rd width=640 -rd height=640 -rd text=false (pin names off for a routed block)
+
+import os
 
 import pya
 
-PDK_ROOT = __import__("os").environ.get("PDK_ROOT", "/opt/pdk")
-LAYER_PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LAYER_PROPERTIES = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+settings = globals()
 
 view = pya.LayoutView()
 view.load_layout(input)
 view.load_layer_props(LAYER_PROPERTIES)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", settings.get("text", "true"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(output, 1000, 800)
+view.save_image(output, int(settings.get("width", 1000)), int(settings.get("height", 800)))

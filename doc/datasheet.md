@@ -193,7 +193,7 @@ The flow's KLayout DRC also runs the kit's global and windowed density rules (AF
 
 ![Routed phase meter](phase_meter_layout.png)
 
-The picture is made by `make flow-png` (flow/picture.py) from the flow's GDS.
+The picture is made by `make flow-png` (layout/picture.py) from the flow's GDS.
 
 ## OTA
 
