@@ -63,7 +63,7 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 
 The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.70 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. The only open item is the THD stretch target, printed in signoff/pending. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make noise`, `make psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
-`.ci/run` on a clean clone, with an empty HOME, took 3 min 54 s on 8 cores on 2026-12-24, against a budget of 20 minutes.
+`.ci/run` on a clean clone, with an empty HOME, took 6 min 55 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 235 tests passed), against a budget of 20 minutes.
 
 ## Layout of the repository
 
