@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 import phase
+import sweep
 import wavefile
 from wavefile import WaveError
 
@@ -375,13 +376,11 @@ class Model:
 
 
 def crossing(frequencies, phases):
-    """Frequency of the first fall through -90 degrees, linear in log frequency."""
-    for index in range(len(phases) - 1):
-        if phases[index] >= -90 > phases[index + 1]:
-            low, high = math.log(frequencies[index]), math.log(frequencies[index + 1])
-            share = (-90 - phases[index]) / (phases[index + 1] - phases[index])
-            return math.exp(low + share * (high - low))
-    raise BenchError("no fall through -90 degrees among the tones")
+    """Frequency of the first fall through -90 degrees, as the sweep reads it."""
+    try:
+        return sweep.f90_of(np.asarray(frequencies, dtype=float), np.asarray(phases, dtype=float))
+    except ValueError:
+        raise BenchError("no fall through -90 degrees among the tones") from None
 
 
 def worst(errors):
