@@ -1,6 +1,6 @@
 * AC sweep at Vd = 40, 126.5 and 400 mV: f90, gain flatness and output offset
 * The deck names its control sources vctrlp and vctrln (each with a dc value
-* and a pwl), and its pins inp, inn, outp and outn.
+* and a pwl), and its pins inp, inn, outp, outn and vcm.
 .control
 let sel = 0
 foreach vdv 0.04 0.1265 0.4
@@ -32,6 +32,8 @@ foreach vdv 0.04 0.1265 0.4
   end
   let offset_mv = 1000*(v(outp)-v(outn))
   echo "offset_{$tag}_mv = $&offset_mv"
+  let out_cm_err_mv = 1000*abs((v(outp)+v(outn))/2 - v(vcm))
+  echo "out_cm_err_mv = $&out_cm_err_mv"
 
   ac dec 50 100 20meg
   let h = (v(outp)-v(outn))/(v(inp)-v(inn))
@@ -62,6 +64,7 @@ foreach vdv 0.04 0.1265 0.4
   end
   echo "f90_{$tag}_khz = $&f90_khz"
   echo "gain_dev_db = $&dev"
+  echo "gain_dev_{$tag}_db = $&dev"
   echo "gain_{$tag}_0p1f90_db = $&g_0p1"
   echo "gain_{$tag}_1f90_db = $&g_1"
   echo "gain_{$tag}_10f90_db = $&g_10"

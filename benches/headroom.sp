@@ -1,8 +1,8 @@
 EPIQR saturation margin of every device meant to be saturated, pd low
 .include benches/fixture.inc
 
-vsrcp srcp 0 dc 0.9
-vsrcn srcn 0 dc 0.9
+vsrcp srcp incm dc 0
+vsrcn srcn incm dc 0
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 
@@ -25,8 +25,8 @@ set nmos = ( xota.xmbp xota.xmfp1 xota.xmfp2 xota.xmfp3 xota.xmfp4 xota.xmfn1 xo
 let worst = 10
 set worst_device = none
 foreach vid 0 0.66 -0.66
-  alter @vsrcp[dc] = 0.9 + $vid/2
-  alter @vsrcn[dc] = 0.9 - $vid/2
+  alter @vsrcp[dc] = $vid/2
+  alter @vsrcn[dc] = -$vid/2
   op
   echo "case: differential input $vid V"
   foreach dev $pmos

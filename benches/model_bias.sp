@@ -2,8 +2,8 @@ EPIQR model bench: DC input held through power-down and its release, Vd = 400 mV
 .include benches/fixture.inc
 
 * 0.2 V differential, present before the release
-vsrcp srcp 0 dc 1.0
-vsrcn srcn 0 dc 0.8
+vsrcp srcp incm dc 0.1
+vsrcn srcn incm dc -0.1
 vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 vcmp_en cmp_en 0 0
 

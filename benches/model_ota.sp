@@ -1,8 +1,8 @@
 EPIQR model bench: OTA gain in the closed loop, loaded as in the IP, Vd = 40 mV
 .include benches/fixture.inc
 
-vsrcp srcp 0 dc 0.9 ac 0.5
-vsrcn srcn 0 dc 0.9 ac 0.5 180
+vsrcp srcp incm dc 0 ac 0.5
+vsrcn srcn incm dc 0 ac 0.5 180
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 

@@ -1,8 +1,8 @@
 EPIQR model bench: whole circuit, 1 Vpp at the transistor f90, Vd = 126.5 mV, power-down released
 .include benches/fixture.inc
 
-vsrcp srcp 0 dc 0.9 sin(0.9 0.25 @FTONE@)
-vsrcn srcn 0 dc 0.9 sin(0.9 -0.25 @FTONE@)
+vsrcp srcp incm dc 0 sin(0 0.25 @FTONE@)
+vsrcn srcn incm dc 0 sin(0 -0.25 @FTONE@)
 vpd pd 0 pwl(0 {vdd} @TRELEASE@ {vdd} @TRELEASE_END@ 0)
 vcmp_en cmp_en 0 0
 

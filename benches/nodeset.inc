@@ -2,7 +2,7 @@
 * At Vd = 40 mV the loop's DC feedback is only 1/110, and Newton can leave
 * its basin and fall back to a transient operating point, which the all-pass
 * time constant leaves unsettled.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.vcm)=0.9
+.nodeset v(outp)=0.9 v(outn)=0.9 v(vcm)=0.9 v(xdut.xbias.vgn)=0.9
 .nodeset v(xdut.ib_ota)={vdd-0.83} v(xdut.ib_cmfb)={vdd-0.95}
 .nodeset v(xdut.xbias.vpg)={vdd-1.22} v(xdut.xbias.nr)=0.13 v(xdut.xbias.x)=0 v(xdut.xbias.xw)=1.35
 

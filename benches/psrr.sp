@@ -1,8 +1,8 @@
 EPIQR supply rejection, differential and common mode, at 1 kHz, f90 and 1 MHz for Vd = 40, 126.5 and 400 mV
 .include benches/fixture.inc
 
-vsrcp srcp 0 dc 0.9 ac 0.5
-vsrcn srcn 0 dc 0.9 ac 0.5 180
+vsrcp srcp incm dc 0 ac 0.5
+vsrcn srcn incm dc 0 ac 0.5 180
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 

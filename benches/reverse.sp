@@ -4,8 +4,8 @@ EPIQR control reversed and then restored, 1 Vpp at 20 kHz
 * control is restored at 200 us; pd stands in as the marker of that edge.
 .include benches/fixture.inc
 
-vsrcp srcp 0 sin(0.9 0.25 20k)
-vsrcn srcn 0 sin(0.9 -0.25 20k)
+vsrcp srcp incm sin(0 0.25 20k)
+vsrcn srcn incm sin(0 -0.25 20k)
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 vmark mark 0 pwl(0 {vdd} 200u {vdd} 200.01u 0)

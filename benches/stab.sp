@@ -11,8 +11,10 @@ vcmp_en cmp_en 0 0
 vcp vctrlp 0 2.62
 vcn vctrln 0 2.58
 
-vinp sp 0 dc 0.9 ac 0
-vinn sn 0 dc 0.9 ac 0 180
+ecm incm 0 vcm 0 1
+cvcm vcm 0 2p
+vinp sp incm dc 0 ac 0
+vinn sn incm dc 0 ac 0 180
 rsp sp inp 100
 rsn sn inn 100
 clp outp 0 1p
@@ -21,7 +23,7 @@ cln outn 0 1p
 * The whole IP with its two loops opened at the core's own break pins: the
 * OTA gates and the CMFB sink gates are pieces of the core that epiqr joins to
 * the summing nodes and to the CMFB output.
-.subckt epiqr_open inp inn outp outn vctrlp vctrln pd cmp_en vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate
+.subckt epiqr_open inp inn outp outn vctrlp vctrln pd cmp_en vcm vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate
 xcore inp inn outp outn vctrlp vctrln sump sumn gatep gaten cmfb cmfb_gate ib_ota ib_cmfb vcm pd vdda vssa core
 xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm pd cmp_en vdda vssa bias
 xnor_pd cmp_en_b pd cmp_on vdda vssa epiqr_nor2
@@ -30,7 +32,7 @@ xcmp_in inp inn cmp_in_q ib_cmp1 cmp_on vdda vddd vssa comparator
 xcmp_out outp outn cmp_out_q ib_cmp2 cmp_on vdda vddd vssa comparator
 .ends epiqr_open
 
-xdut inp inn outp outn vctrlp vctrln pd cmp_en vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate epiqr_open
+xdut inp inn outp outn vctrlp vctrln pd cmp_en vcm vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate epiqr_open
 
 * Middlebrook double injection at the OTA gates (differential) and at the gates of the CMFB sinks (common mode)
 vdmp gatep sump dc 0 ac 0

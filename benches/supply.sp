@@ -1,22 +1,22 @@
 EPIQR analog supply current in power-down and active, comparators off
 .include benches/fixture.inc
 
-vsrcp srcp 0 0.9
-vsrcn srcn 0 0.9
+vsrcp srcp incm 0
+vsrcn srcn incm 0
 vpd pd 0 pwl(0 {vdd} 150u {vdd} 150.01u 0)
 vcmp_en cmp_en 0 0
 
 .option method=gear reltol=1e-4
 
 .control
-save i(vvdda) i(vvddd) v(outp) v(outn) v(xdut.vcm)
+save i(vvdda) i(vvddd) v(outp) v(outn) v(vcm)
 tran 20n 300u 0 200n
 let idda = -i(vvdda)
 meas tran i_pd avg idda from=100u to=150u
 meas tran i_on avg idda from=250u to=300u
 let out_cm = (v(outp)+v(outn))/2
 meas tran out_cm_avg avg out_cm from=250u to=300u
-meas tran vcm_avg avg v(xdut.vcm) from=250u to=300u
+meas tran vcm_avg avg v(vcm) from=250u to=300u
 let out_cm_v = out_cm_avg
 let vcm_v = vcm_avg
 let out_cm_err_mv = 1000*(out_cm_avg - vcm_avg)

@@ -43,8 +43,8 @@ def write_deck(run_dir, kit):
     fixture = (ROOT / "benches" / "fixture.inc").read_text()
     lines += [line for line in fixture.splitlines() if not line.startswith(".include")]
     lines += [
-        "vsrcp srcp 0 dc 0.9 ac 0.5",
-        "vsrcn srcn 0 dc 0.9 ac 0.5 180",
+        "vsrcp srcp incm dc 0 ac 0.5",
+        "vsrcn srcn incm dc 0 ac 0.5 180",
         "vpd pd 0 0",
         "vcmp_en cmp_en 0 0",
         ".control",

@@ -5,8 +5,8 @@ EPIQR test mode, comparators and XOR at 40 kHz
 * degrees. A phase away from 90 keeps a dead output from passing.
 .param ftone=40k
 
-vsrcp srcp 0 dc 0.9 sin(0.9 0.25 {ftone})
-vsrcn srcn 0 dc 0.9 sin(0.9 -0.25 {ftone})
+vsrcp srcp incm dc 0 sin(0 0.25 {ftone})
+vsrcn srcn incm dc 0 sin(0 -0.25 {ftone})
 * The run starts in power-down, whose operating point is found directly; with
 * the shifter on, the extracted core's operating point fell back to ngspice's
 * transient solution and once failed there. Wake-up is over long before the

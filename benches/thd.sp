@@ -3,8 +3,8 @@ EPIQR distortion, 1 Vpp differential at f90, Vd = 40 and 400 mV
 
 .param ftone=20k
 
-vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0.25 {ftone})
-vsrcn srcn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.25 {ftone})
+vsrcp srcp incm dc 0 ac 0.5 sin(0 0.25 {ftone})
+vsrcn srcn incm dc 0 ac 0.5 180 sin(0 -0.25 {ftone})
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 

@@ -5,8 +5,8 @@ EPIQR whole circuit, 1 Vpp at 20 kHz, power-down released during the tone
 .param trelease=50u
 .param pdinit=1
 
-vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0.25 {ftone})
-vsrcn srcn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.25 {ftone})
+vsrcp srcp incm dc 0 ac 0.5 sin(0 0.25 {ftone})
+vsrcn srcn incm dc 0 ac 0.5 180 sin(0 -0.25 {ftone})
 vpd pd 0 pwl(0 {pdinit*vdd} {trelease} {pdinit*vdd} {trelease+10n} 0)
 vcmp_en cmp_en 0 0
 

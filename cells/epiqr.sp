@@ -1,6 +1,6 @@
 * epiqr: top level, core with bias and the two test-mode comparators
 
-.subckt epiqr inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vdda vddd vssa
+.subckt epiqr inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vcm vdda vddd vssa
 
 * the OTA gates and the CMFB sink gates join their nets here
 xcore inp inn outp outn vctrlp vctrln sump sumn sump sumn cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
@@ -14,6 +14,7 @@ xcmp_in  inp  inn  cmp_in_q  ib_cmp1 cmp_on vdda vddd vssa comparator
 xcmp_out outp outn cmp_out_q ib_cmp2 cmp_on vdda vddd vssa comparator
 
 xwon cmp_on vssa cparasitic c=10f
+xwvcm vcm vssa cparasitic c=20f
 .ends epiqr
 
 * enable glue on vdda, minimum hv devices
