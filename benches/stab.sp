@@ -15,8 +15,11 @@ vinp sp 0 dc 0.9 ac 0
 vinn sn 0 dc 0.9 ac 0 180
 rsp sp inp 100
 rsn sn inn 100
-clp outp 0 1p
-cln outn 0 1p
+
+* load per output
+.param cload=1p
+clp outp 0 {cload}
+cln outn 0 {cload}
 
 * The whole IP with its two loops opened at the core's own break pins: the
 * OTA gates and the CMFB sink gates are pieces of the core that epiqr joins to
