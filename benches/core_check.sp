@@ -17,8 +17,11 @@ vinp sp 0 dc 0.9 ac 0.5 sin(0.9 0.25 20k 20u 0 0)
 vinn sn 0 dc 0.9 ac 0.5 sin(0.9 0.25 20k 20u 0 180)
 rsp sp inp 100
 rsn sn inn 100
-clp outp 0 1p
-cln outn 0 1p
+
+* load per output
+.param cload=1p
+clp outp 0 {cload}
+cln outn 0 {cload}
 
 xcore inp inn outp outn vctrlp vctrln sump sumn sump sumn cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
 

@@ -15,8 +15,11 @@ vinp sp 0 0.9
 vinn sn 0 0.9
 rsp sp inp 100
 rsn sn inn 100
-clp outp 0 1p
-cln outn 0 1p
+
+* load per output
+.param cload=1p
+clp outp 0 {cload}
+cln outn 0 {cload}
 
 xcore inp inn outp outn vctrlp vctrln sump sumn gatep gaten cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
 
