@@ -1,4 +1,4 @@
-* EPIQR bench fixture: supplies, 100 Ohm sources, 1 pF loads, control
+* EPIQR bench fixture: supplies, 100 Ohm sources, output loads, control
 * The deck drives srcp and srcn against incm, and pd and cmp_en, and may alter
 * vd (volts) and incm_offset (volts).
 
@@ -6,6 +6,7 @@
 .param vmean=2.6
 .param rsrc=100
 .param incm_offset=0
+.param cload=1p
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -24,8 +25,8 @@ cvcm vcm 0 2p
 rsrcp srcp inp {rsrc}
 rsrcn srcn inn {rsrc}
 
-cloadp outp 0 1p
-cloadn outn 0 1p
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 
 xdut inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vcm vdda vddd vssa epiqr
 

@@ -12,10 +12,22 @@ The shifter is a fully balanced first-order all-pass built from MOS resistive ci
  inp --+-- C1 --+-[ mrc_in ]-+ sumn,sump +-[ mrc_fb ]-+-- C2 --+-- outp
  inn --+        +------------+-----+-----+------------+        +-- outn
        |                     [ OTA: folded cascode + output stages ]
-       |                     [ CMFB ] <- vcm 0.9 V      [ bias ]
+       |                     [ CMFB ] <-- vcm 0.9 V <-- [ bias ]  (vcm pin, the driver's reference)
        +-->[ comparator in  ]--> cmp_in_q    (test mode, vddd)
   outp,outn ->[ comparator out ]--> cmp_out_q
 ```
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vdda, vssa | supply | analog | 3.3 V nominal, 3.0 to 3.6 V |
+| vddd | supply | logic | 1.2 V nominal, 1.08 to 1.32 V |
+| inp, inn | in | analog | common mode at vcm (within 50 mV), 1 Vpp differential full scale, about 120 kOhm and 4.7 pF per side |
+| outp, outn | out | analog | common mode at vcm, loaded by 1 pF per side in the testbenches |
+| vcm | out | analog | 0.9 V common-mode reference for the input driver, about 67 kOhm, gate loads only, held at vssa in power-down |
+| vctrlp, vctrln | in | analog | 2.6 V mean, vctrlp - vctrln = 40 to 400 mV, gate load only |
+| pd | in | vdda logic | power-down, high = off |
+| cmp_en | in | vdda logic | comparators on (test mode) |
+| cmp_in_q, cmp_out_q | out | vddd logic | squared input and output, low when cmp_en is low or pd is high |
 
 Every block is a hand-written ngspice subcircuit on the kit's sg13_hv MOS, cap_cmim and poly resistors (cells/). The architecture, the loop with the real quads and the tuning plan are explained in doc/datasheet.md.
 
