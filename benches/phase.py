@@ -6,8 +6,10 @@ import wavefile
 from wavefile import WaveError
 
 TARGET_DEG = -90.0
-SETTLED_READINGS = 4
+SETTLED_PERIODS = 2
 BAND_DEG = 2.0
+STEPS_PER_PERIOD = 16
+MIN_GAIN = 0.5
 
 
 def release_time(time, pd):
@@ -28,26 +30,43 @@ def settled_phase(path):
     wave = wavefile.read(path, ["vin", "vout", "pd"])
     time = wave["time"]
     hertz = wavefile.frequency(time, wave["vin"])
+    period = 1 / hertz
     release = release_time(time, wave["pd"])
 
-    times, phases = wavefile.phase_readings(time, wave["vin"], wave["vout"], hertz)
-    after = times > release
-    times, phases = times[after], phases[after]
-    if len(phases) < SETTLED_READINGS:
-        raise WaveError(f"{path}: {len(phases)} phase readings after pd falls, "
-                        f"need at least {SETTLED_READINGS}")
-    settled = wavefile.mean_phase(phases[-SETTLED_READINGS:])
+    # one-period windows wholly after the release
+    after = (time[-1] - release) / period
+    if after < SETTLED_PERIODS:
+        raise WaveError(f"{path}: {after:.2f} periods of vin after pd falls, "
+                        f"need at least {SETTLED_PERIODS}")
+    times, phases, gains = wavefile.demodulated_phase(
+        time, wave["vin"], wave["vout"], hertz, release, STEPS_PER_PERIOD)
 
-    # wake-up, from the last reading outside the band
-    outside = np.flatnonzero(np.abs(wavefile.difference(phases, settled)) > BAND_DEG)
+    # settled phase over the last periods of the run
+    last = times >= time[-1] - (SETTLED_PERIODS - 0.5) * period
+    if not np.all(np.isfinite(gains[last])) or np.min(gains[last]) < MIN_GAIN:
+        raise WaveError(f"{path}: the output tone is under {MIN_GAIN} of the input's "
+                        f"at the end of the run")
+    settled = wavefile.mean_phase(phases[last])
+
+    # The wake-up ends where the readings leave the band for the last time,
+    # interpolated between the two readings either side of that exit. The
+    # deviation falls faster than linearly there, so the estimate errs late.
+    deviation = np.abs(wavefile.difference(phases, settled))
+    deviation[~np.isfinite(deviation)] = 180.0
+    outside = np.flatnonzero(deviation > BAND_DEG)
     if len(outside) and outside[-1] == len(phases) - 1:
         raise WaveError(f"{path}: output phase has not settled by the end of the run")
-    first = outside[-1] + 1 if len(outside) else 0
+    if len(outside):
+        index = outside[-1]
+        share = (deviation[index] - BAND_DEG) / (deviation[index] - deviation[index + 1])
+        settling = times[index] + share * (times[index + 1] - times[index])
+    else:
+        settling = times[0]
 
     return {
         "phase_deg": settled,
         "phase_err_deg": abs(float(wavefile.difference(settled, TARGET_DEG))),
-        "wakeup_us": (times[first] - release) * 1e6,
+        "wakeup_us": (settling - release) * 1e6,
     }
 
 

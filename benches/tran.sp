@@ -55,11 +55,11 @@ let f90_khz = fa/1000
 echo "vd_20k_mv = $&vd_mv"
 echo "f90_set_khz = $&f90_khz"
 
-* Tone with the release of pd. benches/phase.py reads the phase at every
-* zero crossing of vout after the release, against the last vin crossing of
-* the same direction; the settled phase is the mean of the last four
-* readings, and wakeup_us is the time from release to the first reading
-* after which all stay within 2 degrees of it.
+* Tone with the release of pd. benches/phase.py demodulates vin and vout at
+* the tone over one-period windows that slide in sixteenths of a period after
+* the release, and places each reading at its window's centre. The settled
+* phase is the mean over the last two periods, and wakeup_us is the time from
+* the release to the last exit from 2 degrees around it.
 alterparam vd = $&vda
 alterparam pdinit = 1
 reset

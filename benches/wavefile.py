@@ -114,6 +114,50 @@ def phase_readings(time, vin, vout, hertz):
     return times[order], phases[order]
 
 
+def running_integral(time, values):
+    """Trapezoidal integral of values from the first sample to each sample."""
+    return np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))])
+
+
+def integral_at(time, values, cumulative, at):
+    """Integral of the linearly interpolated values from the first sample to each time in at."""
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    left = time[index]
+    share = at - left
+    slope = (values[index + 1] - values[index]) / (time[index + 1] - left)
+    return cumulative[index] + share * (values[index] + 0.5 * slope * share)
+
+
+def fundamental(time, values, hertz, starts):
+    """Complex amplitude of the fundamental over one period of hertz from each start."""
+    angle = 2 * math.pi * hertz * time
+    stops = starts + 1 / hertz
+    parts = []
+    for carrier in (np.cos(angle), np.sin(angle)):
+        product = values * carrier
+        cumulative = running_integral(time, product)
+        parts.append(integral_at(time, product, cumulative, stops)
+                     - integral_at(time, product, cumulative, starts))
+    return 2 * hertz * (parts[0] - 1j * parts[1])
+
+
+def demodulated_phase(time, vin, vout, hertz, start, steps_per_period=16):
+    """Phase of the fundamental of vout against that of vin over one-period
+    windows from start on, as (centres, degrees, gains). The windows slide by
+    1 / steps_per_period of a period and end by the last sample."""
+    period = 1 / hertz
+    step = period / steps_per_period
+    count = int(math.floor((time[-1] - start - period) / step * (1 + 1e-12))) + 1
+    if count < 1:
+        return np.empty(0), np.empty(0), np.empty(0)
+    starts = start + step * np.arange(count)
+    inputs = fundamental(time, vin, hertz, starts)
+    outputs = fundamental(time, vout, hertz, starts)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = outputs / inputs
+    return starts + 0.5 * period, wrap(np.degrees(np.angle(ratio))), np.abs(ratio)
+
+
 def main(measure):
     """Run measure(folder) and print its figures, or exit non-zero with no figure at all."""
     script = Path(sys.argv[0]).stem

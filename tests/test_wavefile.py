@@ -110,3 +110,43 @@ def test_folder_choice(waves, tmp_path):
     assert chosen.figures["thd_lo_dbc"] == pytest.approx(-20, abs=0.1)
     chosen = waves.run("thd", cwd=tmp_path / "current")
     assert chosen.figures["thd_lo_dbc"] == pytest.approx(-60, abs=0.1)
+
+
+def test_demodulated_phase_ignores_offset_and_harmonics(waves):
+    hertz = 20e3
+    time = waves.uneven_time(6 / hertz, 1 / hertz / 300)
+    angle = 2 * math.pi * hertz * time
+    vin = 0.5 * np.sin(angle)
+    vout = 0.03 + 0.5 * np.sin(angle - math.radians(100)) + 0.05 * np.sin(3 * angle + 1.0)
+    centres, phases, gains = wavefile.demodulated_phase(time, vin, vout, hertz, 0.7 / hertz, 8)
+
+    # windows of one period from 0.7 periods, one eighth apart, ending by the last sample
+    assert len(centres) == 35
+    assert centres[0] == pytest.approx(1.2 / hertz)
+    assert centres[-1] + 0.5 / hertz <= time[-1]
+    assert np.diff(centres) == pytest.approx(np.full(34, 0.125 / hertz))
+    assert phases == pytest.approx(np.full(35, -100.0), abs=0.01)
+    assert gains == pytest.approx(np.ones(35), rel=1e-3)
+
+
+def test_demodulated_phase_at_window_centre(waves):
+    # the output steps from 30 to 70 degrees of lag at 3 periods; the window centred
+    # on the step reads the mean of the two, those wholly either side read each
+    hertz = 20e3
+    step = 3 / hertz
+    time = waves.uneven_time(6 / hertz, 1 / hertz / 400)
+    angle = 2 * math.pi * hertz * time
+    lag = np.radians(np.where(time < step, 30.0, 70.0))
+    centres, phases, _ = wavefile.demodulated_phase(
+        time, np.sin(angle), np.sin(angle - lag), hertz, 1 / hertz, 16)
+    assert phases[np.isclose(centres, step)] == pytest.approx(-50.0, abs=0.2)
+    assert phases[centres <= step - 0.5 / hertz] == pytest.approx(-30.0, abs=0.01)
+    assert phases[centres >= step + 0.5 / hertz] == pytest.approx(-70.0, abs=0.01)
+
+
+def test_demodulated_phase_short_record(waves):
+    hertz = 20e3
+    time = waves.uneven_time(2 / hertz, 1 / hertz / 200)
+    wave = np.sin(2 * math.pi * hertz * time)
+    centres, phases, gains = wavefile.demodulated_phase(time, wave, wave, hertz, 1.1 / hertz)
+    assert len(centres) == len(phases) == len(gains) == 0
