@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/epiqr.toml
 CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode model logic reset
-REVIEW := quad source reverse ota_loaded core_check comparator_check
+REVIEW := quad source reverse ota_loaded core_check comparator_check testmode_reversed
 DATASHEET := noise psrr
 
 .PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings model-params model-sweep mismatch-plot $(BENCHES) $(REVIEW) $(DATASHEET)
