@@ -14,7 +14,9 @@ foreach vdv 0.04 0.1265 0.4
   if sel eq 3
     set tag = hi
   end
-  * alter without reset, so each operating point starts from the last one
+  * A reset would restore the netlist's Vd, so the control is only altered.
+  * Each op starts over from its initial guess, with the same stepping at a
+  * given Vd in either order, so the three settings do not depend on each other.
   let vctrl_p = 2.6 + $vdv/2
   let vctrl_n = 2.6 - $vdv/2
   alter @vctrlp[dc] = vctrl_p
