@@ -5,7 +5,7 @@ CONFIG := signoff/epiqr.toml
 CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode model logic reset
 REVIEW := quad source reverse ota_loaded core_check comparator_check
-DATASHEET := noise psrr
+DATASHEET := noise psrr offset recover control modulation
 
 .PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings model-params model-sweep mismatch-plot $(BENCHES) $(REVIEW) $(DATASHEET)
 
