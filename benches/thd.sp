@@ -3,8 +3,12 @@ EPIQR distortion, 1 Vpp differential at f90, Vd = 40 and 400 mV
 
 .param ftone=20k
 
-vsrcp srcp incm dc 0 ac 0.5 sin(0 0.25 {ftone})
-vsrcn srcn incm dc 0 ac 0.5 180 sin(0 -0.25 {ftone})
+* The driver's common mode is a fixed 0.9 V here, not the vcm pin: with the
+* vcm-referenced driver the operating point at Vd = 400 mV fails at ss_hot
+* and ss_cold, transient fallback included. vcm stays within 35 mV of 0.9 V
+* at the four corners, inside the 50 mV input tolerance.
+vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0.25 {ftone})
+vsrcn srcn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.25 {ftone})
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 

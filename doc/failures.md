@@ -71,3 +71,7 @@ The first model started the loop from an empty history after t_bias, so the inpu
 ## Model parameters at the wrong common mode
 
 The quads' designed offset V0 = epsilon Vov follows their channel potential, and the CMFB puts the outputs 34 mV below 0.9 V at ff_cold and 27 mV above it at ss_hot. With every pin of the block run at 0.9 V the model missed f90 at 40 mV by 1.3 percent at those corners. benches/model_sum.sp now holds the pins at the common modes that the whole IP has in benches/model_ota.sp.
+
+## THD operating point with a vcm-referenced driver
+
+With the bench driver's common mode taken from the vcm pin, the thd deck's operating point at Vd = 400 mV failed at ss_hot and ss_cold, and ngspice's transient fallback failed too ("timestep too small"). Nodesets on the inputs and the driver nodes, a filtered reference, alter in place of reset and a looser reltol for the AC search did not help. The thd deck alone keeps a fixed 0.9 V driver, which vcm stays within 35 mV of at the four corners. The cause was not found.
