@@ -251,3 +251,53 @@ The real-number model, the phase meter, its testbenches and its flow were built 
      - Not counted as violations, because density is checked on the whole chip after fill. The flow bench prints the items by rule.
      - ``flow``.
      - 14 density items printed, 0 other violations.
+
+Integration robustness
+======================
+
+A review of the landed IP read it as an integrator would and found five faults, numbered on from 22 in the architecture's record. The runs are on 2026-12-24. "Extracted" runs use ``signoff/epiqr.toml`` or ``benches/datasheet.toml`` (core extracted, bias block and comparators schematic); "schematic" runs use ``benches/review.toml`` or ``benches/crossings.toml``. Run folders are named where a figure is not from the CI sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 20 20 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 23
+     - The low-end gain follows the input common mode, while the output common mode follows vcm. At Vd = 40 mV the gain at 0.1 f90 moved by -0.74 dB with the input 100 mV below the output, and vcm spreads from 0.83 to 1.00 V over the crossings.
+     - high
+     - vcm is an output pin that the driver references. A replica of the bias block's unit branch drives it, so a load on the pin moves vcm alone and not the reference currents. The CMFB takes its target from the pin. Every bench drives its input common mode from the pin (except the thd deck, see doc/failures.md).
+     - Own rows ``gain_incm`` and ``out_cm_err`` (``ac`` with incm_offset = -50, 0 and +50 mV, every corner); ``ac`` with +-100 mV; ``vcm_pin`` review bench; crossings.
+     - Extracted: gain deviation at 40 mV with +-50 mV of 0.33, 0.36, 0.19 and 0.30 dB at tt, ss_hot, ss_cold and ff_cold, and with +-100 mV of 0.75, 0.78, 0.46 and 0.67 dB. Output common mode within 7.2 mV of vcm. vcm pin 67 kOhm at tt (58 to 77 kOhm), 6.8 mV lower with 100 nA drawn. Crossings (schematic): gain deviation nominal at most 0.30 dB (0.63 dB before), with +-50 mV at most 0.43 dB, output common mode within 6.4 mV.
+   * - 24
+     - The wake-up reading took one phase per output zero crossing, so a DC output offset of 20 mV (about 12 mV sigma is expected) made rising and falling readings disagree and the output read as never settled.
+     - high
+     - benches/phase.py demodulates vin and vout at the tone over one-period windows sliding in sixteenths of a period, each reading placed at its window's centre. A whole period removes the offset.
+     - Tests with 20 mV of offset on a known settling; ``tran`` over 30 samples at tt.
+     - Over 30 samples at tt (offsets -21 to +31 mV): phase error 0.69 to 0.73 deg, wake-up 37.9 to 38.4 us. The zero-crossing reading gave no settling in 4 of those samples. Corners: wake-up 38.0 to 38.4 us (run folder /work/runs/wakeup, before the vcm pin; CI figures in the README).
+   * - 25
+     - Stability was signed off with 1 pF per output only.
+     - medium
+     - None needed: both loops keep 55 deg up to 10 pF per side at every corner. The stab deck takes the load as the parameter cload.
+     - ``stab --at cload=1p,5p,10p,11p,12p,20p`` at every corner, extracted.
+     - OTA loop worst 80.8, 66.4, 56.4, 54.9 and 45.8 deg at 1, 5, 10, 11 and 20 pF (ff_cold); CMFB loop at least 62.1 deg at 20 pF. The OTA's loaded unity-gain frequency at tt falls from 12.3 MHz at 1 pF to 8.7 MHz at 5 pF (schematic), so the architecture's 10 MHz target holds only up to 3 pF.
+   * - 26
+     - Below V0 the DC feedback turns positive, and near V0 the output offset grows as 4 Vov / (Vd - V0). Neither limit was stated.
+     - medium
+     - The datasheet states the smallest Vd and the start-up order.
+     - ``offset`` over 30 samples at tt; ``recover`` (pd released with Vd = 0, then Vd = 126.5 mV) at every corner; both in ``benches/datasheet.toml``, run before the vcm pin with a fixed 0.9 V driver.
+     - Worst output offset of 30 samples: 7.9, 26.8, 63.3, 108, 131, 166 and 228 mV at Vd = 400, 126.5, 60, 40, 35, 30 and 25 mV. With Vd = 0 the output sits at +1.74 to +1.80 V differential and recovers 33 to 65 us after Vd is set (65 us at ss_hot).
+   * - 27
+     - The datasheet gave no requirement on VCTRL.
+     - medium
+     - The datasheet states the control accuracy and mean tolerance for 1 deg at f90.
+     - ``control`` at every corner (``benches/datasheet.toml``, fixed 0.9 V driver).
+     - Phase at f90 per mV of Vd: 1.87 to 2.00 deg at 40 mV, 0.49 to 0.50 deg at 126.5 mV, 0.15 deg at 400 mV (tt). Vd error for 1 deg: 0.50, 2.0 and 6.8 mV. Mean error for 1 deg at 40 mV: 21 to 29 mV.
+
+Review benches rerun after the OTA and tuning changes (schematic): ``source`` gives 0.007, 0.073 and 0.707 dB of source loss for 0.1, 1 and 10 kOhm against 0.007, 0.072 and 0.693 dB expected; ``reverse`` settles 55 us after the control is restored at tt with the new reading (39 to 65 us at the corners); ``comparator_check`` gives a delay difference of -0.06 to -0.09 ns; ``testmode_reversed`` latches the OTA at every corner and stops cmp_out_q, so the meter raises no_output (and leading at ss_hot). ``ota_loaded`` and ``core_check`` start from mended nodesets and converge without stepping; over 30 samples at tt the OTA gives 116.45 to 117.28 dB, 12.15 to 12.51 MHz and 0.415 mV offset sigma, and ``headroom`` 152, 165, 125 and 146 mV at tt, ss_hot, ss_cold and ff_cold. The ac sweep's comment on alter without reset was wrong: each operating point takes as many iterations whatever came before it, and the deck only avoids reset because a reset restores the netlist's Vd.
+
+The crossing table above is from before the vcm pin. ``signoff run benches/crossings.toml`` was rerun with the pin (SIGNOFF PASS, run folder /work/runs/lead/crossings1, before the new wake-up reading); its worst figures are f90 7.50 kHz at 40 mV (fs, 3.6 V, -20 C), 52.5 kHz at 400 mV (sf, 3.0 V, 85 C), phase error 1.06 deg, OTA and CMFB phase margin 77.3 and 75.2 deg, saturation margin 123 mV, and 132.5 uA of current at ss, 85 C, bcs (2.5 uA more for the vcm replica). The stab bench fell back to the transient operating point at one crossing. The table itself was not redrawn.

@@ -48,24 +48,26 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| f90 at VCTRL = 40 mV | at most 10 kHz | 8.71 kHz | ff_cold | extracted core |
-| f90 at VCTRL = 400 mV | at least 40 kHz | 45.90 kHz | ss_hot | extracted core |
+| f90 at VCTRL = 40 mV | at most 10 kHz | 8.62 kHz | ff_cold | extracted core |
+| f90 at VCTRL = 400 mV | at least 40 kHz | 46.02 kHz | ss_hot | extracted core |
 | f90 at VCTRL = 400 mV, core alone | at least 40 kHz | 45.74 kHz | ss_hot | extracted core |
-| gain deviation, 0.1 to 10 f90, 30 mismatch samples | at most 1 dB | 0.533 dB | tt sample 25 | extracted core |
+| gain deviation, 0.1 to 10 f90, 30 mismatch samples | at most 1 dB | 0.601 dB | tt sample 25 | extracted core |
+| gain deviation at VCTRL = 40 mV, input common mode at vcm +-50 mV (own row) | at most 1 dB | 0.359 dB | ss_hot | extracted core |
+| output common mode against the vcm pin (own row) | at most 20 mV | 7.17 mV | ss_cold | extracted core |
 | THD at f90, VCTRL = 40 mV | at most -40 dBc | -50.32 dBc | ss_cold | extracted core |
 | THD at f90, VCTRL = 400 mV | at most -40 dBc | -52.07 dBc | ss_cold | extracted core |
 | THD stretch (both ends) | at most -55 dBc | -50.32 dBc (missed) | ss_cold | extracted core |
-| phase error at 20 kHz, typical | at most 2 deg | 0.67 deg | tt | extracted core |
-| phase error at 20 kHz, every corner | at most 2 deg | 1.02 deg | ss_cold | extracted core |
-| wake-up | at most 100 us | 37.7 us | ss_cold | extracted core |
-| active supply current | at most 120 uA | 91.3 uA | tt | extracted core |
-| power-down current at 85 C (stretch) | at most 20 nA | 1.71 nA | ff_cold | extracted core |
-| OTA loop phase margin | at least 55 deg | 80.8 deg | ff_cold | extracted core |
-| CMFB loop phase margin | at least 55 deg | 73.9 deg | ff_cold | extracted core |
-| bias start-up | at most 20 us | 0.15 us | tt | schematic (bias block) |
+| phase error at 20 kHz, typical | at most 2 deg | 0.71 deg | tt | extracted core |
+| phase error at 20 kHz, every corner | at most 2 deg | 1.10 deg | ss_cold | extracted core |
+| wake-up | at most 100 us | 38.6 us | ss_cold | extracted core |
+| active supply current | at most 120 uA | 93.8 uA | tt | extracted core |
+| power-down current at 85 C (stretch) | at most 20 nA | 1.86 nA | ff_cold | extracted core |
+| OTA loop phase margin | at least 55 deg | 81.0 deg | ff_cold | extracted core |
+| CMFB loop phase margin | at least 55 deg | 73.5 deg | ff_cold | extracted core |
+| bias start-up | at most 20 us | 0.13 us | ss_cold | schematic (bias block) |
 | comparator and XOR phase at 40 kHz | at most 3 deg | 0.00 deg | tt | extracted core |
 | core DRC and LVS | clean, match | clean, match | | layout |
-| model against transistors on f90, VCTRL = 40, 126.5 and 400 mV | at most 4 % | 0.32 % | ss_cold | model against extracted core |
+| model against transistors on f90, VCTRL = 40, 126.5 and 400 mV | at most 4 % | 0.36 % | ss_cold | model against extracted core |
 | phase-meter testbench against the model | no failure | 0 failures in 19 cases | | RTL and model |
 | 64-period phase code against the model phase | at most 3 deg | 0.034 deg | | RTL and model |
 | outputs unknown after reset | none | 0 | | RTL |
@@ -75,7 +77,7 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 
 The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.70 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. The only open item is the THD stretch target, printed in signoff/pending. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make noise`, `make psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
-`.ci/run` on a clean clone, with an empty HOME, took 6 min 55 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 235 tests passed), against a budget of 20 minutes.
+`.ci/run` on a clean clone, with an empty HOME, took 7 min 36 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 249 tests passed), against a budget of 20 minutes. The input driver takes its common mode from the vcm pin in every bench except the thd deck, which keeps a fixed 0.9 V (doc/failures.md). The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
 
 ## Layout of the repository
 

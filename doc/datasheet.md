@@ -27,14 +27,58 @@ The figures in this table are from the schematic quad, `signoff sim benches/revi
 |---|---|---|---|
 | vdda, vssa | supply | analog | 3.3 V nominal, 3.0 to 3.6 V |
 | vddd | supply | logic | 1.2 V nominal, 1.08 to 1.32 V |
-| inp, inn | in | analog | 0.9 V common mode, 1 Vpp differential full scale, about 120 kOhm and 4.7 pF per side |
-| outp, outn | out | analog | 0.9 V common mode, loaded by 1 pF per side in the testbenches |
+| inp, inn | in | analog | common mode at vcm within 50 mV, 1 Vpp differential full scale, about 120 kOhm and 4.7 pF per side |
+| outp, outn | out | analog | common mode at vcm, at most 10 pF per side (1 pF in the testbenches) |
+| vcm | out | analog | 0.9 V common-mode reference for the input driver, about 67 kOhm, gate loads only, at vssa in power-down |
 | vctrlp, vctrln | in | analog | 2.6 V mean, vctrlp - vctrln = 40 to 400 mV, gate load only |
 | pd | in | vdda logic | power-down, high = off |
 | cmp_en | in | vdda logic | comparators on (test mode) |
 | cmp_in_q, cmp_out_q | out | vddd logic | squared input and output, low when cmp_en is low or pd is high |
 
 The input pins load the source with the quad's self-conductance, which does not depend on the control. The driver must stay at or below 300 Ohm per side to hold the gain error under 0.03 dB. Gain is defined at the pins.
+
+## Common mode and the vcm pin
+
+The output common mode is held by the CMFB at vcm, which is a pin. The input driver must take its output common mode from vcm, as a fully differential ADC driver takes its VOCM. The reason is the quads: the input quad's channel sits at the input common mode and the feedback quad's at the output common mode, and the designed offset V0 = epsilon Vov and K both follow the channel potential. A difference between the two common modes therefore unbalances G_in against G_fb, and at Vd = 40 mV that shows directly in the gain. vcm comes from the beta multiplier and moves by up to 100 mV over process, supply and temperature, so a driver held at a fixed 0.9 V would spend much of the 1 dB gain budget.
+
+We chose the pin over a CMFB that copies the input common mode. With the pin, an AC-coupled input biases itself to vcm through the quads, and the output common mode, on which the OTA's headroom is designed, stays fixed. A CMFB tied to the input would leave an AC-coupled input with no common mode at all.
+
+A replica of the bias block's unit branch drives vcm, so a load on the pin moves vcm alone and never the reference currents. Load it with gates only. 100 nA drawn moves vcm, and the output common mode with it, by 6.8 mV at tt. In power-down the pin is held at vssa, so a driver that references it swings around 0 V unless it is powered down too.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|
+| vcm | 0.900 V | 0.929 V | 0.935 V | 0.870 V | vcm_pin, schematic |
+| vcm output resistance | 67 kOhm | 77 kOhm | 73 kOhm | 58 kOhm | vcm_pin, schematic |
+| gain deviation at 40 mV, input at vcm +-50 mV | 0.33 dB | 0.36 dB | 0.19 dB | 0.30 dB | ac, extracted core |
+| gain deviation at 40 mV, input at vcm +-100 mV | 0.75 dB | 0.78 dB | 0.46 dB | 0.67 dB | ac, extracted core |
+| output common mode against vcm | 4.2 mV | 2.4 mV | 7.2 mV | 4.7 mV | ac, extracted core |
+
+The input common mode must stay within 50 mV of vcm, where the nominal gain deviation stays under 0.36 dB, and together with the 0.53 dB of the worst mismatch sample within the 1 dB limit. The rows gain_incm and out_cm_err hold this at every corner. The vcm_pin figures are from `signoff sim benches/review.toml vcm_pin`, and the ac figures from `signoff sim signoff/epiqr.toml ac` with `--at incm_offset=...`, run 2026-12-24.
+
+## Output load
+
+Both loops keep at least 55 degrees of phase margin at every corner with up to 10 pF per output (`signoff sim signoff/epiqr.toml stab --at cload=...`, extracted core). The OTA loop sets the limit, with 56.4 degrees at 10 pF and 54.9 degrees at 11 pF at ff_cold. A heavier load also raises the gain above f90 (at ff_cold from +0.12 dB at 10 f90 with 1 pF to +0.44 dB with 10 pF); f90 does not move.
+
+| Load per side | OTA loop PM, worst | CMFB loop PM, worst | OTA loop crossover, tt |
+|---|---|---|---|
+| 1 pF | 80.8 deg (ff_cold) | 73.9 deg (ff_cold) | 5.0 MHz |
+| 5 pF | 66.4 deg (ff_cold) | 71.2 deg (ff_cold) | 4.1 MHz |
+| 10 pF | 56.4 deg (ff_cold) | 68.0 deg (ff_cold) | 3.5 MHz |
+| 20 pF | 45.8 deg (ff_cold) | 62.1 deg (ff_cold) | 2.7 MHz |
+
+## Control requirements
+
+The control must be set for each part and temperature, because f90 per volt of Vd - V0 spreads by 2.5 between corners. Below V0 the DC feedback turns positive and latches the OTA, and near V0 the output offset grows as 4 Vov / (Vd - V0). The smallest Vd is 35 mV, where the worst of 30 mismatch samples at tt has 131 mV of output offset; at 30 mV it reaches 166 mV. At start-up VCTRL must be settled before pd falls. Released with Vd = 0, the output latches at +1.7 to +1.8 V differential and recovers 33 to 65 us after Vd is set (65 us at ss_hot).
+
+The phase at f90 moves with the control error as below (tt; the other corners agree within 7 percent on Vd).
+
+| Vd | Phase per mV of Vd | Vd error for 1 deg | Mean error for 1 deg |
+|---|---|---|---|
+| 40 mV | 1.99 deg | 0.50 mV | 22 mV (21 to 29 mV over the corners) |
+| 126.5 mV | 0.50 deg | 2.0 mV | 48 mV |
+| 400 mV | 0.15 deg | 6.8 mV | 69 mV |
+
+Noise on Vd below f90 reaches the phase by the same slope, so for 0.1 degree rms at the low end the control noise must stay under 0.05 mV rms. These figures are from `signoff sim benches/datasheet.toml offset --samples 30`, `recover` and `control` on 2026-12-24, run with a fixed 0.9 V driver before the vcm pin was added.
 
 ## Modes
 
@@ -46,7 +90,7 @@ The input pins load the source with the quad's self-conductance, which does not 
 
 ## Characteristics
 
-From `signoff run signoff/epiqr.toml` on 2026-12-24, at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The core is the extracted layout; the bias block and the comparators are schematic. The tt column comes from the same run's tt folders (build/signoff/epiqr/spec/BENCH/tt/).
+The table below is from the sign-off before the vcm pin was added; the README's results table has the figures of the present design's CI run. From `signoff run signoff/epiqr.toml` on 2026-12-24, at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The core is the extracted layout; the bias block and the comparators are schematic. The tt column comes from the same run's tt folders (build/signoff/epiqr/spec/BENCH/tt/).
 
 | Parameter | Condition | tt | Worst | Limit |
 |---|---|---|---|---|
@@ -73,7 +117,7 @@ From `signoff run signoff/epiqr.toml` on 2026-12-24, at tt (3.3 V, 27 C), ss_hot
 
 The model row compares the real-number model with the extracted IP (see the model's section). The phase-meter rows are RTL in Icarus (testbench and reset test) and the routed block from the stock OpenROAD flow on sg13g2_stdcell, which times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
-The wake-up is read as in the tran bench (benches/phase.py): the output phase is taken at each zero crossing of the output, and the figure is the time from the pd release to the first reading after which every reading stays within 2 degrees of the settled phase. Readings come every half period, 25 us at 20 kHz, so the figure is an upper bound resolved to half a period. That is why it reads 37.7 us at every corner, the second reading after the release, and the output may have settled as early as the reading before it. The model bench runs the model and the extracted IP side by side with a tone at the mid-control f90 and reads both the same way. At tt the model gives 24.6 us and the extracted IP 24.6 us, with the same half-period resolution (23 us at 21.7 kHz). Within that, the model's wake-up is t_bias (2.0 us at tt) and then the all-pass transient from balance, whose time constant is 1 / (2 pi f90), 7.3 us at 21.7 kHz.
+The wake-up is the time from the pd release until the phase of the output's fundamental, read over a sliding window of one input period and placed at the window's centre, stays within 2 degrees of its final value (benches/phase.py). The windows start at the release and slide in sixteenths of a period, and the settled phase is the mean over the last two periods. A whole period of integration removes any DC output offset. Over the 30 mismatch samples at tt, with output offsets from -21 to +31 mV, the phase error stays between 0.69 and 0.73 degrees and the wake-up between 37.9 and 38.4 us (`signoff sim signoff/epiqr.toml tran --corner tt --samples 30`, run before the vcm pin). The first reading falls half a period after the release, so no wake-up under 25 us can be read at 20 kHz. Most of the wake-up is the all-pass's own decay with a time constant of 1/(2 pi f90), which is why the figure is nearly the same at every corner. The model bench runs the model and the extracted IP side by side with a tone at the mid-control f90 and reads both the same way. At tt the model gives 24.6 us and the extracted IP 24.6 us, with the same half-period resolution (23 us at 21.7 kHz). Within that, the model's wake-up is t_bias (2.0 us at tt) and then the all-pass transient from balance, whose time constant is 1 / (2 pi f90), 7.3 us at 21.7 kHz.
 
 The THD stretch target of -55 dBc is met only at ss_hot at both ends and at tt at 400 mV; it is missed at ss_cold (-50.3 and -52.1 dBc), ff_cold (-52.4 and -54.4 dBc) and at tt at 40 mV (-53.5 dBc). Over 30 mismatch samples on the extracted core, f90 at 40 mV stays at or below 8.80 kHz at ff_cold and f90 at 400 mV at or above 45.67 kHz at ss_hot (`signoff sim signoff/epiqr.toml ac --corner ff_cold --samples 30`, and the same at ss_hot).
 
