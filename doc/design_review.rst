@@ -278,7 +278,7 @@ A review of the landed IP read it as an integrator would and found five faults, 
      - high
      - benches/phase.py demodulates vin and vout at the tone over one-period windows sliding in sixteenths of a period, each reading placed at its window's centre. A whole period removes the offset.
      - Tests with 20 mV of offset on a known settling; ``tran`` over 30 samples at tt.
-     - Over 30 samples at tt (offsets -21 to +31 mV): phase error 0.69 to 0.73 deg, wake-up 37.9 to 38.4 us. The zero-crossing reading gave no settling in 4 of those samples. Corners: wake-up 38.0 to 38.4 us (run folder /work/runs/wakeup, before the vcm pin; CI figures in the README).
+     - Over 30 samples at tt (offsets -21 to +31 mV): phase error 0.69 to 0.73 deg, wake-up 37.9 to 38.4 us. The zero-crossing reading gave no settling in 4 of those samples. Corners: wake-up 38.0 to 38.4 us before the vcm pin (CI figures in the README).
    * - 25
      - Stability was signed off with 1 pF per output only.
      - medium
@@ -300,4 +300,4 @@ A review of the landed IP read it as an integrator would and found five faults, 
 
 Review benches rerun after the OTA and tuning changes (schematic): ``source`` gives 0.007, 0.073 and 0.707 dB of source loss for 0.1, 1 and 10 kOhm against 0.007, 0.072 and 0.693 dB expected; ``reverse`` settles 55 us after the control is restored at tt with the new reading (39 to 65 us at the corners); ``comparator_check`` gives a delay difference of -0.06 to -0.09 ns; ``testmode_reversed`` latches the OTA at every corner and stops cmp_out_q, so the meter raises no_output (and leading at ss_hot). ``ota_loaded`` and ``core_check`` start from mended nodesets and converge without stepping; over 30 samples at tt the OTA gives 116.45 to 117.28 dB, 12.15 to 12.51 MHz and 0.415 mV offset sigma, and ``headroom`` 152, 165, 125 and 146 mV at tt, ss_hot, ss_cold and ff_cold. The ac sweep's comment on alter without reset was wrong: each operating point takes as many iterations whatever came before it, and the deck only avoids reset because a reset restores the netlist's Vd.
 
-The crossing table above is from before the vcm pin. ``signoff run benches/crossings.toml`` was rerun with the pin (SIGNOFF PASS, run folder /work/runs/lead/crossings1, before the new wake-up reading); its worst figures are f90 7.50 kHz at 40 mV (fs, 3.6 V, -20 C), 52.5 kHz at 400 mV (sf, 3.0 V, 85 C), phase error 1.06 deg, OTA and CMFB phase margin 77.3 and 75.2 deg, saturation margin 123 mV, and 132.5 uA of current at ss, 85 C, bcs (2.5 uA more for the vcm replica). The stab bench fell back to the transient operating point at one crossing. The table itself was not redrawn.
+The crossing table above is from before the vcm pin. ``signoff run benches/crossings.toml`` was rerun with the pin (SIGNOFF PASS, before the new wake-up reading); its worst figures are f90 7.50 kHz at 40 mV (fs, 3.6 V, -20 C), 52.5 kHz at 400 mV (sf, 3.0 V, 85 C), phase error 1.06 deg, OTA and CMFB phase margin 77.3 and 75.2 deg, saturation margin 123 mV, and 132.5 uA of current at ss, 85 C, bcs (2.5 uA more for the vcm replica). The stab bench fell back to the transient operating point at one crossing. The table itself was not redrawn.
