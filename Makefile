@@ -7,7 +7,7 @@ BENCHES := ac thd tran supply stab bias testmode model logic reset
 REVIEW := quad source reverse ota_loaded core_check comparator_check headroom vcm_pin testmode_reversed
 DATASHEET := noise psrr ac offset recover control modulation
 
-.PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings model-params model-sweep mismatch-plot $(BENCHES) $(REVIEW) $(DATASHEET)
+.PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings model-params model-sweep mismatch-plot $(BENCHES) $(REVIEW) $(DATASHEET:%=datasheet-%)
 
 setup: build/.setup
 
@@ -70,9 +70,9 @@ crossings:
 $(REVIEW):
 	signoff sim benches/review.toml $@ --corner $(CORNER)
 
-# datasheet runs on the extracted core, outside CI: make noise CORNER=ss_hot
-$(DATASHEET): layout
-	signoff sim benches/datasheet.toml $@ --corner $(CORNER) -j 1
+# datasheet runs on the extracted core, outside CI: make datasheet-noise CORNER=ss_hot
+$(DATASHEET:%=datasheet-%): datasheet-%: layout
+	signoff sim benches/datasheet.toml $* --corner $(CORNER) -j 1
 
 # gain over the 30 mismatch samples of the ac bench at tt, extracted core
 mismatch-plot: layout build/.setup

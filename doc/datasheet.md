@@ -133,7 +133,7 @@ The gain of each of the 30 mismatch samples of the gain_flat row, on the extract
 
 ## Noise and supply rejection
 
-Output noise is an estimate from ngspice's .noise analysis of the whole IP with the extracted core (`make noise CORNER=...`, benches/noise.sp, run 2026-12-24 at the four corners). The same deck first drives the kit's rppd and rhigh resistors alone and compares their noise density with sqrt(4 k T R); the ratio is 1.00 for both at every corner, so the poly resistors do contribute their thermal noise. The noise is that of a 100 Ohm source per side into the differential output (outp - outn).
+Output noise is an estimate from ngspice's .noise analysis of the whole IP with the extracted core (`make datasheet-noise CORNER=...`, benches/noise.sp, run 2026-12-24 at the four corners). The same deck first drives the kit's rppd and rhigh resistors alone and compares their noise density with sqrt(4 k T R); the ratio is 1.00 for both at every corner, so the poly resistors do contribute their thermal noise. The noise is that of a 100 Ohm source per side into the differential output (outp - outn).
 
 | Vd | Density at f90, tt | Integrated 100 Hz to 1 MHz, tt | Integrated, worst corner |
 |---|---|---|---|
@@ -143,7 +143,7 @@ Output noise is an estimate from ngspice's .noise analysis of the whole IP with 
 
 The noise is set by the quads. Each summing node carries the thermal noise of the self-conductance 4 K Vov, and the loop turns it into output voltage through 1 / G, so the density rises as the control falls. At Vd = 40 mV the summing node's 4 K Vov is about 110 times G. A 1 Vpp sine (354 mVrms) therefore sees a signal-to-noise ratio of about 56 dB over 100 Hz to 1 MHz at the low end of the control range and 68 dB at the high end. A narrowband receiver after the shifter sees far less.
 
-Supply rejection is from AC analysis with 1 V on vdda and the inputs at rest (`make psrr`, benches/psrr.sp, extracted core at tt). Because the signal gain is 0 dB, the rejection is the inverse of the gain from vdda to the output. The nominal circuit is balanced apart from the layout, so the differential figure is given as the worst of 30 mismatch samples (`signoff sim benches/datasheet.toml psrr --corner tt --samples 30`); the common-mode figure hardly moves between samples.
+Supply rejection is from AC analysis with 1 V on vdda and the inputs at rest (`make datasheet-psrr`, benches/psrr.sp, extracted core at tt). Because the signal gain is 0 dB, the rejection is the inverse of the gain from vdda to the output. The nominal circuit is balanced apart from the layout, so the differential figure is given as the worst of 30 mismatch samples (`signoff sim benches/datasheet.toml psrr --corner tt --samples 30`); the common-mode figure hardly moves between samples.
 
 | Rejection | Vd | 1 kHz | f90 | 1 MHz |
 |---|---|---|---|---|
