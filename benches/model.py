@@ -1,4 +1,4 @@
-"""Model bench: block runs for the model's parameters, the model in Icarus, the whole IP in AC."""
+"""Model bench: block runs for the parameters, then the model in Icarus against the whole IP."""
 
 import math
 import os
@@ -25,9 +25,6 @@ POINTS = {"lo": 0.04, "mid": 0.1265, "hi": 0.4}
 PARAMETERS = ["k", "v0", "vov", "c1", "c2", "ctot", "a0", "wt", "t_bias"]
 
 SUM_POINTS = 5
-WAKE_RELEASE_S = 10e-6
-WAKE_PERIODS = 5
-WAKE_AMPLITUDE = 0.5
 
 # two windows of one tone must agree this well, or the tone has not settled
 SETTLED_DEG = 0.01
@@ -366,13 +363,42 @@ class Model:
             raise BenchError(f"model reads {readings[1][0]:.4f} degrees at its f90 {f90:.6g} Hz")
         return [20 * math.log10(reading[1]) for reading in readings]
 
-    def wake_record(self, vd, hertz, release, stop):
+    def wake_record(self, vd, hertz, amplitude, release, stop):
         path = self.folder / "model_wake.dat"
         icarus(self.folder, "model_wake", [BENCHES / "model_wake.sv", MODEL],
                [f"+epiqr_params={self.params_path.resolve()}", f"+vd={vd}", f"+hertz={hertz}",
-                f"+amplitude={WAKE_AMPLITUDE}", f"+release={release}", f"+stop={stop}",
+                f"+amplitude={amplitude}", f"+release={release}", f"+stop={stop}",
                 f"+out={path.name}"])
         return path
+
+
+def wake_condition(path):
+    """Tone and timing of a transistor wake-up record, for the model to repeat:
+    the tone's frequency and amplitude at the pins, the pd release and the end."""
+    wave = wavefile.read(path, ["vin", "vout", "pd"])
+    time, vin = wave["time"], wave["vin"]
+    hertz = wavefile.frequency(time, vin)
+    release = phase.release_time(time, wave["pd"])
+    last = np.array([time[-1] - 1 / hertz])
+    if last[0] < time[0]:
+        raise WaveError(f"{path}: shorter than one period of vin")
+    amplitude = float(abs(wavefile.fundamental(time, vin, hertz, last)[0]))
+    if amplitude <= 0:
+        raise WaveError(f"{path}: vin carries no tone")
+    return {"hertz": hertz, "amplitude": amplitude, "release": release, "stop": float(time[-1])}
+
+
+def wake_comparison(transistor_path, model_path):
+    """Both wake-ups and the model's error on them, as printed figures."""
+    transistor = phase.settled_phase(transistor_path)
+    modelled = phase.settled_phase(model_path)
+    return {
+        "wakeup_model_us": modelled["wakeup_us"],
+        "wakeup_transistor_us": transistor["wakeup_us"],
+        "wakeup_diff_us": modelled["wakeup_us"] - transistor["wakeup_us"],
+        "wake_phase_model_deg": modelled["phase_deg"],
+        "wake_phase_transistor_deg": transistor["phase_deg"],
+    }
 
 
 def crossing(frequencies, phases):
@@ -463,19 +489,19 @@ def run():
                 found, [f"gain_{tag}_{name}_db"], "transistor_ac.log")[0]
     printed["f90_err_pct"] = worst(errors)[1]
 
-    # wake-up, both read from their output zero crossings after the release
-    hertz = f90_transistor["mid"]
-    stop = WAKE_RELEASE_S + WAKE_PERIODS / hertz
-    deck = write_deck(folder, "transistor_wake", "model_wake.sp", header, netlist, {
-        "FTONE": f"{hertz:.6e}", "TRELEASE": f"{WAKE_RELEASE_S:.6e}",
-        "TRELEASE_END": f"{WAKE_RELEASE_S + 10e-9:.6e}", "TSTOP": f"{stop:.6e}"})
-    ngspice(folder, deck)
-    transistor = phase.settled_phase(folder / "wake.dat")
-    modelled = phase.settled_phase(model.wake_record(POINTS["mid"], hertz, WAKE_RELEASE_S, stop))
-    printed["wakeup_model_us"] = modelled["wakeup_us"]
-    printed["wakeup_transistor_us"] = transistor["wakeup_us"]
-    printed["wake_phase_model_deg"] = modelled["phase_deg"]
-    printed["wake_phase_transistor_deg"] = transistor["phase_deg"]
+    # Wake-up at the tran row's condition, where it lies well above the
+    # reading's floor of half a period. The row's own deck finds Vd for f90 =
+    # 20 kHz and releases pd during the tone, and the model repeats the tone,
+    # the release and the run length at that Vd.
+    deck = write_deck(folder, "transistor_tran", "tran.sp", header, netlist)
+    found_tran = ngspice(folder, deck)
+    vd_tran, f90_set = need(found_tran, ["vd_20k_mv", "f90_set_khz"], deck.name)
+    condition = wake_condition(folder / "tran.dat")
+    record = model.wake_record(vd_tran / 1e3, condition["hertz"], condition["amplitude"],
+                               condition["release"], condition["stop"])
+    printed.update(wake_comparison(folder / "tran.dat", record))
+    printed["wake_vd_mv"] = vd_tran
+    printed["wake_f90_transistor_khz"] = f90_set
 
     # the parameters, in readable units
     printed.update({

@@ -6,7 +6,6 @@
 module model_wake;
     localparam real STEP_NS = 10.0;
     localparam real PI = 3.14159265358979;
-    localparam int EVERY = 5;
 
     real vin = 0.0, vctrl = 0.0, vout;
     real hertz, amplitude, release_s, stop_s;
@@ -39,9 +38,9 @@ module model_wake;
         last = $rtoi(stop_s / (STEP_NS * 1e-9));
         #5;
         for (int step = 0; step <= last; step++) begin
-            if (step % EVERY == 0)
-                $fdisplay(fd, "%.9e %.9e %.9e %0d", step * STEP_NS * 1e-9,
-                          amplitude * $sin(omega * step), vout, pd);
+            // every step, so that the reader finds the release within one step
+            $fdisplay(fd, "%.9e %.9e %.9e %0d", step * STEP_NS * 1e-9,
+                      amplitude * $sin(omega * step), vout, pd);
             vin = amplitude * $sin(omega * (step + 1));
             #(STEP_NS);
         end

@@ -202,9 +202,9 @@ def test_inline_keeps_the_extracted_core():
 
 
 def test_write_deck_needs_every_value(tmp_path):
-    with pytest.raises(BenchError, match="@TSTOP@"):
-        model.write_deck(tmp_path, "wake", "model_wake.sp", "header.spice", "cells.spice",
-                         {"FTONE": "2e4", "TRELEASE": "1e-5", "TRELEASE_END": "1.001e-5"})
+    with pytest.raises(BenchError, match="@SUM_CM@"):
+        model.write_deck(tmp_path, "sum", "model_sum.sp", "header.spice", "cells.spice",
+                         {"IN_CM": "0.9", "OUT_CM": "0.9"})
 
 
 def test_ngspice_figures_and_failure(tmp_path):
@@ -247,7 +247,7 @@ def test_model_flat_loss_lowers_f90(tmp_path):
 def test_model_output_held_for_t_bias(tmp_path):
     params = dict(IDEAL, t_bias=5e-6)
     path = write_params(tmp_path / "params.txt", params)
-    record = model.Model(tmp_path, path, params).wake_record(0.1, 20e3, 10e-6, 30e-6)
+    record = model.Model(tmp_path, path, params).wake_record(0.1, 20e3, 0.5, 10e-6, 30e-6)
     data = np.loadtxt(record, skiprows=1)
     time, vout = data[:, 0], data[:, 2]
     assert np.all(vout[time < 15e-6 - 1e-9] == 0)
@@ -270,3 +270,73 @@ def test_model_rejects_a_bad_parameter_file(tmp_path, drop, extra, message):
 def test_model_missing_parameter_file(tmp_path):
     with pytest.raises(BenchError, match="cannot open"):
         model.Model(tmp_path, tmp_path / "none.txt", IDEAL).tones("test", 0.1, [1e4])
+
+
+# wake-up against the transistors
+
+WAKE_HERTZ = 20e3
+WAKE_RELEASE = 50e-6
+
+
+def wake_record(waves, path, tau, amplitude=0.5, stop=350e-6, start=150.0):
+    """Tone through a pd release, the output lag settling from start to 90
+    degrees with time constant tau."""
+    time = waves.uneven_time(stop, 100e-9)
+    angle = 2 * math.pi * WAKE_HERTZ * time
+    running = np.clip(time - WAKE_RELEASE, 0, None)
+    lag = 90 + (start - 90) * np.exp(-running / tau)
+    pd = np.interp(time, [0, WAKE_RELEASE, WAKE_RELEASE + 10e-9, 1], [3.3, 3.3, 0, 0])
+    waves.write(path, {"time": time, "vin": amplitude * np.sin(angle),
+                       "vout": amplitude * np.sin(angle - np.radians(lag)), "pd": pd})
+    return path
+
+
+def test_wake_condition_known_answer(waves, tmp_path):
+    path = wake_record(waves, tmp_path / "tran.dat", 10e-6, amplitude=0.49)
+    condition = model.wake_condition(path)
+    assert condition["hertz"] == pytest.approx(WAKE_HERTZ, rel=1e-4)
+    assert condition["amplitude"] == pytest.approx(0.49, rel=1e-3)
+    assert condition["release"] == pytest.approx(WAKE_RELEASE, abs=100e-9)
+    assert condition["stop"] == pytest.approx(350e-6)
+
+
+def test_wake_condition_missing_and_garbled(waves, tmp_path):
+    with pytest.raises(WaveError, match="cannot read"):
+        model.wake_condition(tmp_path / "tran.dat")
+    path = wake_record(waves, tmp_path / "tran.dat", 10e-6)
+    waves.garble(path, text="1.0e-06  0.2  0.3x1  3.3")
+    with pytest.raises(WaveError, match="not a number"):
+        model.wake_condition(path)
+    wake_record(waves, path, 10e-6)
+    waves.drop_column(path, "pd")
+    with pytest.raises(WaveError, match="pd"):
+        model.wake_condition(path)
+
+
+def smeared_wakeup_us(tau):
+    """Exit from 2 degrees of a 60-degree exponential step read over one-period
+    windows centred on each reading, which stretch it by sinh(x) / x. The
+    readings come a sixteenth of a period apart, so this holds to an eighth."""
+    half = 0.5 / WAKE_HERTZ / tau
+    return 1e6 * tau * math.log(30 * math.sinh(half) / half)
+
+
+@pytest.mark.parametrize("tau_model, tau_transistor", [(30e-6, 40e-6), (40e-6, 30e-6)])
+def test_wake_comparison_sign(waves, tmp_path, tau_model, tau_transistor):
+    transistor = wake_record(waves, tmp_path / "tran.dat", tau_transistor)
+    modelled = wake_record(waves, tmp_path / "model_wake.dat", tau_model)
+    printed = model.wake_comparison(transistor, modelled)
+    eighth = 0.125e6 / WAKE_HERTZ
+    assert printed["wakeup_model_us"] == pytest.approx(smeared_wakeup_us(tau_model), abs=eighth)
+    assert printed["wakeup_transistor_us"] == pytest.approx(
+        smeared_wakeup_us(tau_transistor), abs=eighth)
+    assert printed["wakeup_diff_us"] == pytest.approx(
+        smeared_wakeup_us(tau_model) - smeared_wakeup_us(tau_transistor), abs=eighth)
+    assert printed["wake_phase_model_deg"] == pytest.approx(-90, abs=0.2)
+
+
+def test_wake_comparison_unsettled_transistor(waves, tmp_path):
+    transistor = wake_record(waves, tmp_path / "tran.dat", 200e-6)
+    modelled = wake_record(waves, tmp_path / "model_wake.dat", 10e-6)
+    with pytest.raises(WaveError, match="not settled"):
+        model.wake_comparison(transistor, modelled)
