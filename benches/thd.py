@@ -41,10 +41,12 @@ def resample(time, values, grid):
     return result
 
 
-def thd_dbc(path):
+def spectrum(path):
+    """Amplitude of vin's fundamental and amplitudes of vout at harmonics 0 to 9,
+    over the last PERIODS periods of the record."""
     wave = wavefile.read(path, ["vin", "vout"])
-    time, vin, vout = wave["time"], wave["vin"], wave["vout"]
-    hertz = wavefile.frequency(time, vin)
+    time = wave["time"]
+    hertz = wavefile.frequency(time, wave["vin"])
 
     # window of whole periods at the end
     span = PERIODS / hertz
@@ -56,20 +58,25 @@ def thd_dbc(path):
         raise WaveError(f"{path}: {points} samples in the last {PERIODS} periods, "
                         f"need {MIN_POINTS_PER_PERIOD * PERIODS} (lower the maximum step)")
 
-    # uniform resample
+    # uniform resample and coherent DFT, harmonic k in bin k * PERIODS
     first = max(int(np.searchsorted(time, start)) - 3, 0)
-    local_time, local_values = thin(time[first:], vout[first:], 0.1 * span / points)
     count = PERIODS * SAMPLES_PER_PERIOD
     grid = start + span * np.arange(count) / count
-    samples = resample(local_time, local_values, grid)
+    amplitudes = {}
+    for name in ("vin", "vout"):
+        local_time, local_values = thin(time[first:], wave[name][first:], 0.1 * span / points)
+        amplitudes[name] = 2 * np.abs(np.fft.rfft(resample(local_time, local_values, grid))) / count
 
-    # coherent DFT, harmonic k in bin k * PERIODS
-    spectrum = np.abs(np.fft.rfft(samples)) ** 2
-    fundamental = spectrum[PERIODS]
-    harmonics = sum(spectrum[k * PERIODS] for k in HARMONICS)
-    if fundamental <= 1e-12 * np.sum(spectrum):
+    vout = amplitudes["vout"]
+    if vout[PERIODS] ** 2 <= 1e-12 * np.sum(vout ** 2):
         raise WaveError(f"{path}: no vout at the fundamental")
-    return 10 * math.log10(max(harmonics / fundamental, 1e-30))
+    return amplitudes["vin"][PERIODS], vout[[k * PERIODS for k in range(max(HARMONICS) + 1)]]
+
+
+def thd_dbc(path):
+    _, vout = spectrum(path)
+    harmonics = sum(vout[k] ** 2 for k in HARMONICS)
+    return 10 * math.log10(max(harmonics / vout[1] ** 2, 1e-30))
 
 
 def measure(folder):

@@ -1,14 +1,16 @@
 EPIQR distortion, 1 Vpp differential at f90, Vd = 40 and 400 mV
 .include benches/fixture.inc
+.include benches/nodeset_extracted.inc
 
 .param ftone=20k
 
-* The driver's common mode is a fixed 0.9 V here, not the vcm pin: with the
-* vcm-referenced driver the operating point at Vd = 400 mV fails at ss_hot
-* and ss_cold, transient fallback included. vcm stays within 35 mV of 0.9 V
-* at the four corners, inside the 50 mV input tolerance.
-vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0.25 {ftone})
-vsrcn srcn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.25 {ftone})
+* The driver's common mode is the vcm pin, as in every bench. The OTA's
+* nodesets of nodeset.inc are plain numbers for 3.3 V and sit 0.3 V off at the
+* 3.0 V and 3.6 V corners: Newton fails from them, and at ss_cold and ss_hot
+* with Vd = 400 mV the transient fallback fails too. The supply-relative lines
+* of nodeset_extracted.inc replace them.
+vsrcp srcp incm dc 0 ac 0.5 sin(0 0.25 {ftone})
+vsrcn srcn incm dc 0 ac 0.5 180 sin(0 -0.25 {ftone})
 vpd pd 0 0
 vcmp_en cmp_en 0 0
 
