@@ -1,7 +1,7 @@
 EPIQR lone quad distortion, 1 Vpp differential between ideal sources, Vd = 40 and 400 mV
-* Three feedback quads side by side: as built (vctrln pair 3.75 um), with
-* epsilon = 0 (all four 3.7 um), and as built with the bulk on the channel
-* common mode in place of vssa. Terminals a and b swing about vcm, and xa and xb
+* Four feedback quads side by side: as built (vctrln pair 3.75 um), with
+* epsilon = 0 (all four 3.7 um), as built with the bulk on the channel common
+* mode in place of vssa, and at half the length and half the width (same K). Terminals a and b swing about vcm, and xa and xb
 * are held at the summing-node potential as the OTA holds them in the loop.
 
 .param vd=0.1265
@@ -30,6 +30,10 @@ xflat a b xa_flat xb_flat vctrlp vctrln vssa mrc w1=3.7u w2=3.7u
 vxa_body xa_body 0 0.9
 vxb_body xb_body 0 0.9
 xbody a b xa_body xb_body vctrlp vctrln bulk mrc w1=3.7u w2=3.75u
+
+vxa_half xa_half 0 0.9
+vxb_half xb_half 0 0.9
+xhalf a b xa_half xb_half vctrlp vctrln vssa mrc w1=1.85u w2=1.875u l=5u
 
 * The transfer current is a small difference of terminal currents about 60
 * times larger, so the tolerances are tightened well past the loop decks'
@@ -76,6 +80,8 @@ foreach vdv 0.04 0.4
   wrdata quad_flat_{$tag}.dat vin vout
   let vout = i(vxa_body) - i(vxb_body)
   wrdata quad_body_{$tag}.dat vin vout
+  let vout = i(vxa_half) - i(vxb_half)
+  wrdata quad_half_{$tag}.dat vin vout
 end
 .endc
 .end
