@@ -270,7 +270,7 @@ A review of the landed IP read it as an integrator would and found five faults, 
    * - 23
      - The low-end gain follows the input common mode, while the output common mode follows vcm. At Vd = 40 mV the gain at 0.1 f90 moved by -0.74 dB with the input 100 mV below the output, and vcm spreads from 0.83 to 1.00 V over the crossings.
      - high
-     - vcm is an output pin that the driver references. A replica of the bias block's unit branch drives it, so a load on the pin moves vcm alone and not the reference currents. The CMFB takes its target from the pin. Every bench drives its input common mode from the pin (except the thd deck, see doc/failures.md).
+     - vcm is an output pin that the driver references. A replica of the bias block's unit branch drives it, so a load on the pin moves vcm alone and not the reference currents. The CMFB takes its target from the pin. Every bench drives its input common mode from the pin; the thd deck followed later (finding 30).
      - Own rows ``gain_incm`` and ``out_cm_err`` (``ac`` with incm_offset = -50, 0 and +50 mV, every corner); ``ac`` with +-100 mV; ``vcm_pin`` review bench; crossings.
      - Extracted: gain deviation at 40 mV with +-50 mV of 0.33, 0.36, 0.19 and 0.30 dB at tt, ss_hot, ss_cold and ff_cold, and with +-100 mV of 0.75, 0.78, 0.46 and 0.67 dB. Output common mode within 7.2 mV of vcm. vcm pin 67 kOhm at tt (58 to 77 kOhm), 6.8 mV lower with 100 nA drawn. Crossings (schematic): gain deviation nominal at most 0.30 dB (0.63 dB before), with +-50 mV at most 0.43 dB, output common mode within 6.4 mV.
    * - 24
@@ -301,3 +301,199 @@ A review of the landed IP read it as an integrator would and found five faults, 
 Review benches rerun after the OTA and tuning changes (schematic): ``source`` gives 0.007, 0.073 and 0.707 dB of source loss for 0.1, 1 and 10 kOhm against 0.007, 0.072 and 0.693 dB expected; ``reverse`` settles 55 us after the control is restored at tt with the new reading (39 to 65 us at the corners); ``comparator_check`` gives a delay difference of -0.06 to -0.09 ns; ``testmode_reversed`` latches the OTA at every corner and stops cmp_out_q, so the meter raises no_output (and leading at ss_hot). ``ota_loaded`` and ``core_check`` start from mended nodesets and converge without stepping; over 30 samples at tt the OTA gives 116.45 to 117.28 dB, 12.15 to 12.51 MHz and 0.415 mV offset sigma, and ``headroom`` 152, 165, 125 and 146 mV at tt, ss_hot, ss_cold and ff_cold. The ac sweep's comment on alter without reset was wrong: each operating point takes as many iterations whatever came before it, and the deck only avoids reset because a reset restores the netlist's Vd.
 
 The crossing table above is from before the vcm pin. ``signoff run benches/crossings.toml`` was rerun with the pin (SIGNOFF PASS, before the new wake-up reading); its worst figures are f90 7.50 kHz at 40 mV (fs, 3.6 V, -20 C), 52.5 kHz at 400 mV (sf, 3.0 V, 85 C), phase error 1.06 deg, OTA and CMFB phase margin 77.3 and 75.2 deg, saturation margin 123 mV, and 132.5 uA of current at ss, 85 C, bcs (2.5 uA more for the vcm replica). The stab bench fell back to the transient operating point at one crossing. The table itself was not redrawn.
+
+Distortion of the quads
+=======================
+
+A review after the vcm pin found the THD stretch unexplained and four repairs to make (findings 29 to 33). The stretch asks for at most -55 dBc at 1 Vpp differential and f90, at both ends of the control. All runs below are from 2026-12-24. The whole-IP figures come from ``signoff sim signoff/epiqr.toml thd --corner CORNER`` (core extracted, bias block and comparators schematic). The separating runs come from ``signoff sim benches/review.toml BENCH --corner CORNER``, on the schematic core driven by ideal 2.5 uA references and the bias block's vcm, so that only the block under study changes between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 20 20 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 29
+     - The THD stretch is missed at ss_cold, ff_cold and at tt at the low end of the control, and no source or attempt was recorded.
+     - high
+     - Source found: the quads' gate-dependent mobility term, raised at the low end by the width imbalance that sets V0. Three circuit attempts made and recorded. None is kept, and the stretch stays open.
+     - ``thd_core``, ``thd_ideal_ota``, ``thd_ideal_cmfb``, ``quad_hd3`` and ``thd_amplitude`` (review benches); each attempt as a patch on cells/core.sp in benches/attempts, run with ``thd_core`` and with the ac, stab and supply rows on the schematic.
+     - Extracted, 40 / 400 mV: -53.54 / -55.41 dBc at tt, -54.75 / -56.40 at ss_hot, -50.09 / -51.78 at ss_cold, -52.62 / -54.70 at ff_cold. The tables below hold the separation and the attempts.
+   * - 30
+     - The thd deck kept a fixed 0.9 V driver, because with the driver on vcm its operating point failed at ss_hot and ss_cold with Vd = 400 mV.
+     - medium
+     - The cause was the OTA's nodesets in benches/nodeset.inc, plain values for 3.3 V that sit 0.3 V off at 3.0 V. The deck now includes the supply-relative lines of benches/nodeset_extracted.inc like the other extracted decks, and drives from the vcm pin.
+     - ``thd`` at every corner.
+     - Converges directly at all four corners, with no transient-fallback note. Without any nodeset the operating point at 400 mV still fails, so the lines are needed.
+   * - 31
+     - The model bench read both wake-ups at the reading's half-period floor, so the pair compared nothing.
+     - medium
+     - The model bench runs the tran row's condition on both (1 Vpp tone through power-down, release at 50 us, Vd for 20 kHz) and prints the difference.
+     - ``model`` at every corner.
+     - Model against extracted: 38.15 / 38.33 us at tt, 38.16 / 38.22 us at ss_hot, 38.61 / 38.58 us at ss_cold, 38.30 / 38.36 us at ff_cold. The datasheet's model section states the error.
+   * - 32
+     - The Makefile defined the target ac twice, so ``make ac`` ran the datasheet bench.
+     - low
+     - The datasheet targets are named datasheet-noise, datasheet-psrr and so on.
+     - ``make -n ac``.
+     - No overriding-recipe warning; ``make ac`` runs the sign-off bench.
+   * - 33
+     - The datasheet's characteristics, model and supply tables and its control runs predate the vcm pin, and gain_flat's worst sample rose from 0.533 to 0.601 dB with the pin, unexplained.
+     - low
+     - Tables rerun and replaced, each naming its run. The rise is a change of mismatch draws, not of the design (below). The 18 offset and room rows of benches/datasheet.toml became one offset bench that prints every Vd point.
+     - The datasheet's runs; ``ac`` over 30 samples at tt with the draws of before and after the pin.
+     - See the datasheet. Sample 25 at tt: output common mode 21.0 mV above the input's with the old draws, 30.7 mV with the new.
+
+Separating the sources
+----------------------
+
+Every harmonic of the output is the third. The first table replaces one block at a time by an ideal one: the OTA by a fully differential amplifier of the same DC gain and unity-gain frequency, and the CMFB by an ideal common-mode loop (controlled sources in the bench files).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, 40 / 400 mV (dBc)
+     - tt
+     - ss_cold
+     - ff_cold
+   * - whole IP, extracted core (``thd``)
+     - -53.54 / -55.41
+     - -50.09 / -51.78
+     - -52.62 / -54.70
+   * - core as built (``thd_core``)
+     - -53.53 / -55.39
+     - -50.43 / -52.31
+     - -52.24 / -54.19
+   * - ideal OTA (``thd_ideal_ota``)
+     - -53.48 / -55.34
+     - -50.43 / -52.30
+     - not run
+   * - ideal CMFB (``thd_ideal_cmfb``)
+     - -53.49 / -55.37
+     - -50.39 / -52.27
+     - not run
+
+Neither the OTA nor the CMFB moves the figure by more than 0.05 dB, and the drawing with the real bias block by at most 0.53 dB, so the quads remain. ``quad_hd3`` holds one quad between ideal sources at the swing and potentials that it has in the loop (1 Vpp differential on the input side, the summing side at the common mode) and reads the third harmonic of its differential current. It runs four versions: as built, with epsilon = 0, with the bulk on the channel's common mode instead of vssa, and at half the length and width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lone quad HD3, 40 / 400 mV (dB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - as built
+     - -46.05 / -48.09
+     - -47.99 / -49.80
+     - -42.84 / -44.88
+     - -44.64 / -46.95
+   * - epsilon = 0
+     - -49.09 / -48.38
+     - -50.99 / -50.08
+     - -45.73 / -45.16
+     - -47.79 / -47.24
+   * - bulk on the channel's common mode
+     - -48.75 / -51.83
+     - -51.15 / -54.29
+     - -44.30 / -47.31
+     - -46.62 / -49.79
+   * - half length and width
+     - -46.45 / -48.90
+     - -48.41 / -50.69
+     - -43.05 / -45.51
+     - -44.96 / -47.63
+
+In the loop the THD sits 7.2 to 7.6 dB below the lone quad's HD3 at every corner and both ends, so the loop follows the quad. ``thd_amplitude`` (the core at 40 mV, 0.6 to 1.2 Vpp) gives -62.37, -58.50, -55.35, -53.53 and -50.39 dBc at tt for 0.6, 0.75, 0.9, 1.0 and 1.2 Vpp, a slope of 1.99 dB per dB, and -59.10 to -47.40 dBc at ss_cold (1.94 dB per dB). That is a third-order law, with no sign of clipping.
+
+Why the quad is not linear
+--------------------------
+
+The quad is linear only where its gate-independent terms cancel. Take one device in triode with its channel potential running from u = 0 at the summing node to u = v at the signal side. The two pairs differ only in their gate voltage, by Vd, so the quad's differential current is Vd times the derivative of the channel current with respect to the gate:
+
+    i = Vd integral from 0 to v of s(u) du,   s(u) = d g(u) / d VG
+
+where g(u) is the channel conductance per unit length at potential u. Every term of g that does not depend on the gate (the body charge, for one) drops out of s, which is the architecture's claim. With constant mobility, s is constant and i = s Vd v exactly. Mobility degradation makes g proportional to q / (1 + theta q), with q the channel charge, which falls along the channel. Then s = s0 / (1 + theta q)^2, and with s(u) = s0 (1 + a1 u + a2 u^2) the differential current of the two halves keeps only the odd terms:
+
+    i = s0 Vd (v + a2 v^3 / 3),   HD3 = a2 A^2 / 48
+
+for a differential peak A (0.5 V at 1 Vpp). a2 rises with the square of theta and falls slowly with the overdrive, about as 1 / (1 + theta Vov)^2. The lone quad at tt with epsilon = 0 (-49.1 dB) gives a2 near 0.68 per V^2. This form gives the scaling seen:
+
+- Swing: HD3 grows as A^2, 2 dB per dB, as ``thd_amplitude`` shows.
+- Length: none to first order, since theta is a vertical-field term. Half the length and width moves the lone quad by 0.2 to 0.9 dB.
+- Overdrive: weak, through 1 + theta Vov. The review that raised finding 29 read about 1.1 dB per 100 mV of control mean at ss_cold, and the specification fixes the mean at 2.6 V.
+- Epsilon: the width imbalance that sets V0 = epsilon Vov adds a term that does not cancel between the pairs, and it grows as V0 / (Vd - V0). At 40 mV it costs 2.9 to 3.2 dB, at 400 mV 0.3 dB. This is why the low end is worse.
+- Temperature: theta rises and Vov falls in the cold, so ss_cold is about 5 dB worse than ss_hot for the lone quad.
+- Body: with the bulk on vssa under a 0.9 V channel, the threshold moves along the channel and adds to the curvature of q. A bulk on the channel's common mode takes 1.5 to 4.5 dB off.
+
+epsilon = 0 cannot simply be built, because V0 is what holds f90 at 40 mV below 10 kHz at ff_cold (about 11.7 kHz without it). Two more ways to get V0 were tried on the lone quad outside the tables and gave nothing: five segments of 20 um in place of the drawn quad changed nothing, and a V0 made by a bulk offset between the pairs costs as much HD3 as the width imbalance (ss_cold at 40 mV: -46.2 dB with 20 mV, -45.0 dB with 30 mV).
+
+Attempts at the stretch
+-----------------------
+
+Each attempt is a patch on cells/core.sp in benches/attempts, applied to a copy of the project. Its THD is from ``thd_core`` (schematic core, ideal bias), and its rows from ``signoff sim signoff/epiqr.toml ac``, ``stab`` and ``supply`` with ``--schematic``, worst over the four corners. The baseline is the core as built, run the same way. The failure notes give each attempt's reasoning.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As built
+     - 1: bulks on vcm
+     - 2: bulks on vcm, epsilon 0.95 %
+     - 3: epsilon 0, bulks on vcm, 10 mV level shift on vctrln
+   * - THD tt, 40 / 400 mV
+     - -53.53 / -55.39
+     - -56.30 / -59.30
+     - -57.72 / -59.38
+     - -60.39 / -59.71
+   * - THD ss_cold
+     - -50.43 / -52.31
+     - -51.98 / -54.81
+     - -53.22 / -54.90
+     - -55.71 / -55.20
+   * - THD ff_cold
+     - -52.24 / -54.19
+     - -54.35 / -57.28
+     - -55.72 / -57.36
+     - -58.36 / -57.66
+   * - f90 at 40 mV, ff_cold
+     - 8.64 kHz
+     - 7.64 kHz
+     - 9.01 kHz
+     - 9.15 kHz
+   * - f90 at 400 mV, ss_hot
+     - 46.11 kHz
+     - 46.06 kHz
+     - 46.53 kHz
+     - 46.35 kHz
+   * - gain_flat, worst
+     - 0.355 dB
+     - 0.555 dB
+     - 0.446 dB
+     - 0.472 dB
+   * - gain_incm, worst
+     - 0.358 dB
+     - 0.595 dB
+     - 0.404 dB
+     - 0.309 dB
+   * - active current, tt
+     - 95.0 uA
+     - 95.0 uA
+     - not read
+     - 95.0 uA
+   * - OTA / CMFB phase margin, worst
+     - 79.4 / 74.5 deg
+     - 80.2 / 65.3 deg
+     - 80.1 / 65.3 deg
+     - 80.1 / 65.4 deg
+
+Only the third meets -55 dBc, on the schematic with ideal stand-ins and with 0.2 dB to spare at ss_cold. It was not kept. Its level shift is an ideal source, while a real one is a current through a resistor, whose mismatch and drift enter V0 directly and whose current flows into the control pins. Its bulks on vcm need each quad in an isolated p-well over a deep n-well, which redraws the quad array, and their junctions on vcm cost 9 degrees of CMFB phase margin. A variant with the level shift but the bulks left on vssa gave -56.55 / -55.76 dBc at tt, -53.26 / -52.63 at ss_cold and -55.33 / -54.53 at ff_cold, so the level shift alone does not reach the stretch either. The stretch therefore stays on signoff/pending with the extracted figures of finding 29.
+
+The gain_flat rise
+------------------
+
+The commit that added the vcm pin placed three devices (the replica's two and a power-down switch) in the middle of cells/bias.sp. signoff draws mismatch per device in netlist order, so every bias device after them received another draw in each sample. In sample 25 at tt the new draws put the output common mode 30.7 mV above the input common mode instead of 21.0 mV, and at Vd = 40 mV the gain moves by about 0.06 dB per 10 mV of that difference (finding 23). The pin itself, run with the old draws, raises the worst sample by 0.011 dB only (0.533 to 0.544 dB). The rise is therefore mostly a different draw for the same design and not a change in the design.

@@ -75,9 +75,9 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 | setup slack, slow Liberty corner, 5 % derate | at least 0 | 4.623 ns | | routed block |
 | hold slack, fast Liberty corner, 5 % derate | at least 0 | 0.095 ns | | routed block |
 
-The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.70 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. The only open item is the THD stretch target, printed in signoff/pending. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
+The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.70 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. signoff/pending lists what is open: the THD stretch, with its source and three recorded attempts (design review record, Distortion of the quads), and the bias block and the comparators, which are not drawn yet. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
-`.ci/run` on a clean clone, with an empty HOME, took 7 min 36 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 249 tests passed), against a budget of 20 minutes. The input driver takes its common mode from the vcm pin in every bench except the thd deck, which keeps a fixed 0.9 V (doc/failures.md). The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
+`.ci/run` on a clean clone, with an empty HOME, took 7 min 36 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 249 tests passed), against a budget of 20 minutes. The input driver takes its common mode from the vcm pin in every bench. The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
 
 ## Layout of the repository
 

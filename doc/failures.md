@@ -82,12 +82,12 @@ The lone-quad distortion deck (benches/quad_hd3.sp) first ran at abstol 1e-16 an
 
 ## THD stretch, first attempt: quad bulks on vcm
 
-The THD stretch (-55 dBc at both ends of the control) is missed on the extracted core at ss_cold, ff_cold and at tt at the low end, and the third harmonic comes from the quads (design review, Distortion of the quads). The first attempt tied the bulk of both quads to vcm in place of vssa, which removes the body effect of a 0.9 V channel over a grounded bulk. On the schematic core with ideal bias (thd_core), the THD went from -53.53/-55.39 to -56.30/-59.30 dBc at tt (low/high end), -50.43/-52.31 to -51.98/-54.81 at ss_cold and -52.24/-54.19 to -54.35/-57.28 at ff_cold: ss_cold and ff_cold still miss at the low end. It also costs the rows margin: gain_flat rose to 0.555 dB (ss_hot), gain_incm to 0.595 dB, the CMFB phase margin fell from 74.5 to 65.3 degrees under the wells' load on vcm, and f90_low moved to 7.64 kHz. The cause of the miss is the quads' offset V0 = epsilon Vov: the residual of the width imbalance grows as V0 / (Vd - V0) at the low end, and the bulk does not touch it. Not kept.
+The THD stretch (-55 dBc at both ends of the control) is missed on the extracted core at ss_cold, ff_cold and at tt at the low end, and the third harmonic comes from the quads (design review, Distortion of the quads). The first attempt tied the bulk of both quads to vcm in place of vssa, which removes the body effect of a 0.9 V channel over a grounded bulk. On the schematic core with ideal bias (thd_core), the THD went from -53.53/-55.39 to -56.30/-59.30 dBc at tt (low/high end), -50.43/-52.31 to -51.98/-54.81 at ss_cold and -52.24/-54.19 to -54.35/-57.28 at ff_cold: ss_cold and ff_cold still miss at the low end. It also costs the rows margin: gain_flat rose to 0.555 dB (ss_hot), gain_incm to 0.595 dB, the CMFB phase margin fell from 74.5 to 65.3 degrees under the wells' load on vcm, and f90_low moved to 7.64 kHz. Its patch is benches/attempts/thd_attempt1_bulk_vcm.patch. The cause of the miss is the quads' offset V0 = epsilon Vov: the residual of the width imbalance grows as V0 / (Vd - V0) at the low end, and the bulk does not touch it. Not kept.
 
 ## THD stretch, second attempt: bulks on vcm with a smaller epsilon
 
-The second attempt kept the bulks on vcm and cut epsilon from 1.35 to 0.95 percent (3.7 and 3.735 um). THD on the schematic core with ideal bias: -57.72/-59.38 dBc at tt, -53.22/-54.90 at ss_cold and -55.72/-57.36 at ff_cold, still missed at ss_cold. f90_low rose to 9.01 kHz at ff_cold, which leaves 1 kHz to the 10 kHz limit, so epsilon cannot fall further: V0 is what holds f90 at the low end of the control under 10 kHz at ff_cold. gain_flat 0.446 dB, gain_incm 0.404 dB, CMFB phase margin 65.3 degrees. Not kept.
+The second attempt kept the bulks on vcm and cut epsilon from 1.35 to 0.95 percent (3.7 and 3.735 um). THD on the schematic core with ideal bias: -57.72/-59.38 dBc at tt, -53.22/-54.90 at ss_cold and -55.72/-57.36 at ff_cold, still missed at ss_cold. f90_low rose to 9.01 kHz at ff_cold, which leaves 1 kHz to the 10 kHz limit, so epsilon cannot fall further: V0 is what holds f90 at the low end of the control under 10 kHz at ff_cold. gain_flat 0.446 dB, gain_incm 0.404 dB, CMFB phase margin 65.3 degrees. Its patch is benches/attempts/thd_attempt2_epsilon.patch. Not kept.
 
 ## THD stretch, third attempt: equal devices with a level-shifted control
 
-The third attempt made both pairs of each quad equal (epsilon = 0, bulks on vcm) and put V0 into the control line instead: an ideal 10 mV level shift between the vctrln pin and the gates that it drives in both quads. THD on the schematic core with ideal bias: -60.39/-59.71 dBc at tt, -55.71/-55.20 at ss_cold and -58.36/-57.66 at ff_cold, which meets the stretch with 0.7 and 0.2 dB to spare. f90_low 9.15 kHz (ff_cold), f90_high 46.35 kHz (ss_hot), gain_flat 0.472 dB, gain_incm 0.309 dB, current 95.0 uA at tt, OTA phase margin 80.1 and CMFB phase margin 65.4 degrees. It was not kept. Its level shift is an ideal source: a real one is a current through a resistor, whose mismatch and temperature drift enter V0 directly, and its bias current flows into the control pins, which today carry gate load only. The bulks on vcm need each quad in an isolated p-well in its own deep n-well, which changes the drawn quad array, and their junctions load vcm and take 9 degrees of the CMFB phase margin. With 0.2 dB of margin on ideal stand-ins, the real parts would have to add almost nothing. The stretch stays open (signoff/pending).
+The third attempt made both pairs of each quad equal (epsilon = 0, bulks on vcm) and put V0 into the control line instead: an ideal 10 mV level shift between the vctrln pin and the gates that it drives in both quads. THD on the schematic core with ideal bias: -60.39/-59.71 dBc at tt, -55.71/-55.20 at ss_cold and -58.36/-57.66 at ff_cold, which meets the stretch with 0.7 and 0.2 dB to spare. f90_low 9.15 kHz (ff_cold), f90_high 46.35 kHz (ss_hot), gain_flat 0.472 dB, gain_incm 0.309 dB, current 95.0 uA at tt, OTA phase margin 80.1 and CMFB phase margin 65.4 degrees. Its patch is benches/attempts/thd_attempt3_level_shift.patch. It was not kept. Its level shift is an ideal source: a real one is a current through a resistor, whose mismatch and temperature drift enter V0 directly, and its bias current flows into the control pins, which today carry gate load only. The bulks on vcm need each quad in an isolated p-well in its own deep n-well, which changes the drawn quad array, and their junctions load vcm and take 9 degrees of the CMFB phase margin. With 0.2 dB of margin on ideal stand-ins, the real parts would have to add almost nothing. The stretch stays open (signoff/pending).
