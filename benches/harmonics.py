@@ -62,17 +62,8 @@ def measure(folder, law, stems):
 
 
 def main():
-    try:
-        law, stems = parse(sys.argv[1:])
-        figures = measure(Path(os.environ.get("SIGNOFF_DIR") or "."), law, stems)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise WaveError(f"{name} is not a finite number")
-    except WaveError as error:
-        print(f"harmonics: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    wavefile.main(lambda folder: measure(folder, *parse(sys.argv[1:])),
+                  folder=lambda: Path(os.environ.get("SIGNOFF_DIR") or "."))
 
 
 if __name__ == "__main__":

@@ -158,11 +158,11 @@ def demodulated_phase(time, vin, vout, hertz, start, steps_per_period=16):
     return starts + 0.5 * period, wrap(np.degrees(np.angle(ratio))), np.abs(ratio)
 
 
-def main(measure):
-    """Run measure(folder) and print its figures, or exit non-zero with no figure at all."""
+def main(measure, folder=run_dir):
+    """Run measure(folder()) and print its figures, or exit non-zero with no figure at all."""
     script = Path(sys.argv[0]).stem
     try:
-        figures = measure(run_dir())
+        figures = measure(folder())
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise WaveError(f"{name} is not a finite number")
