@@ -278,7 +278,7 @@ A review of the landed IP read it as an integrator would and found five faults, 
      - high
      - benches/phase.py demodulates vin and vout at the tone over one-period windows sliding in sixteenths of a period, each reading placed at its window's centre. A whole period removes the offset.
      - Tests with 20 mV of offset on a known settling; ``tran`` over 30 samples at tt.
-     - Over 30 samples at tt (offsets -21 to +31 mV): phase error 0.69 to 0.73 deg, wake-up 37.9 to 38.4 us. The zero-crossing reading gave no settling in 4 of those samples. Corners: wake-up 38.0 to 38.4 us before the vcm pin (CI figures in the README).
+     - Over 30 samples at tt (offsets -21 to +31 mV): phase error 0.68 to 0.74 deg, wake-up 38.1 to 38.5 us (``signoff sim signoff/epiqr.toml tran --corner tt --samples 30``, rerun with the pin). The zero-crossing reading had given no settling in 4 of those samples before the pin. Corners with the pin: wake-up 38.2 to 38.6 us (``tran`` at each corner).
    * - 25
      - Stability was signed off with 1 pF per output only.
      - medium
@@ -289,14 +289,14 @@ A review of the landed IP read it as an integrator would and found five faults, 
      - Below V0 the DC feedback turns positive, and near V0 the output offset grows as 4 Vov / (Vd - V0). Neither limit was stated.
      - medium
      - The datasheet states the smallest Vd and the start-up order.
-     - ``offset`` over 30 samples at tt; ``recover`` (pd released with Vd = 0, then Vd = 126.5 mV) at every corner; both in ``benches/datasheet.toml``, run before the vcm pin with a fixed 0.9 V driver.
-     - Worst output offset of 30 samples: 7.9, 26.8, 63.3, 108, 131, 166 and 228 mV at Vd = 400, 126.5, 60, 40, 35, 30 and 25 mV. With Vd = 0 the output sits at +1.74 to +1.80 V differential and recovers 33 to 65 us after Vd is set (65 us at ss_hot).
+     - ``offset`` over 30 samples at tt; ``recover`` (pd released with Vd = 0, then Vd = 126.5 mV) at every corner; both in ``benches/datasheet.toml``, rerun with the driver on the vcm pin (finding 33).
+     - Worst output offset of 30 samples: 7.9, 26.6, 62.9, 107, 130, 165 and 226 mV at Vd = 400, 126.5, 60, 40, 35, 30 and 25 mV. With Vd = 0 the output sits at +1.74 to +1.80 V differential and recovers 37 to 64 us after Vd is set (64 us at ss_hot).
    * - 27
      - The datasheet gave no requirement on VCTRL.
      - medium
      - The datasheet states the control accuracy and mean tolerance for 1 deg at f90.
-     - ``control`` at every corner (``benches/datasheet.toml``, fixed 0.9 V driver).
-     - Phase at f90 per mV of Vd: 1.87 to 2.00 deg at 40 mV, 0.49 to 0.50 deg at 126.5 mV, 0.15 deg at 400 mV (tt). Vd error for 1 deg: 0.50, 2.0 and 6.8 mV. Mean error for 1 deg at 40 mV: 21 to 29 mV.
+     - ``control`` at every corner (``benches/datasheet.toml``, driver on the vcm pin).
+     - Phase at f90 per mV of Vd: 1.85 to 2.00 deg at 40 mV, 0.49 to 0.50 deg at 126.5 mV, 0.145 to 0.147 deg at 400 mV. Vd error for 1 deg at tt: 0.50, 2.0 and 6.8 mV. Mean error for 1 deg at 40 mV: 21 to 31 mV.
 
 Review benches rerun after the OTA and tuning changes (schematic): ``source`` gives 0.007, 0.073 and 0.707 dB of source loss for 0.1, 1 and 10 kOhm against 0.007, 0.072 and 0.693 dB expected; ``reverse`` settles 55 us after the control is restored at tt with the new reading (39 to 65 us at the corners); ``comparator_check`` gives a delay difference of -0.06 to -0.09 ns; ``testmode_reversed`` latches the OTA at every corner and stops cmp_out_q, so the meter raises no_output (and leading at ss_hot). ``ota_loaded`` and ``core_check`` start from mended nodesets and converge without stepping; over 30 samples at tt the OTA gives 116.45 to 117.28 dB, 12.15 to 12.51 MHz and 0.415 mV offset sigma, and ``headroom`` 152, 165, 125 and 146 mV at tt, ss_hot, ss_cold and ff_cold. The ac sweep's comment on alter without reset was wrong: each operating point takes as many iterations whatever came before it, and the deck only avoids reset because a reset restores the netlist's Vd.
 

@@ -53,7 +53,7 @@ A replica of the bias block's unit branch drives vcm, so a load on the pin moves
 | gain deviation at 40 mV, input at vcm +-100 mV | 0.75 dB | 0.78 dB | 0.46 dB | 0.67 dB | ac, extracted core |
 | output common mode against vcm | 4.2 mV | 2.4 mV | 7.2 mV | 4.7 mV | ac, extracted core |
 
-The input common mode must stay within 50 mV of vcm, where the nominal gain deviation stays under 0.36 dB, and together with the 0.53 dB of the worst mismatch sample within the 1 dB limit. The rows gain_incm and out_cm_err hold this at every corner. The vcm_pin figures are from `signoff sim benches/review.toml vcm_pin`, and the ac figures from `signoff sim signoff/epiqr.toml ac` with `--at incm_offset=...`, run 2026-12-24.
+The input common mode must stay within 50 mV of vcm, where the nominal gain deviation stays under 0.36 dB, and together with the 0.60 dB of the worst mismatch sample at tt within the 1 dB limit. The rows gain_incm and out_cm_err hold this at every corner. The vcm_pin figures are from `signoff sim benches/review.toml vcm_pin`, and the ac figures from `signoff sim signoff/epiqr.toml ac` with `--at incm_offset=...`, run 2026-12-24.
 
 ## Output load
 
@@ -68,17 +68,17 @@ Both loops keep at least 55 degrees of phase margin at every corner with up to 1
 
 ## Control requirements
 
-The control must be set for each part and temperature, because f90 per volt of Vd - V0 spreads by 2.5 between corners. Below V0 the DC feedback turns positive and latches the OTA, and near V0 the output offset grows as 4 Vov / (Vd - V0). The smallest Vd is 35 mV, where the worst of 30 mismatch samples at tt has 131 mV of output offset; at 30 mV it reaches 166 mV. At start-up VCTRL must be settled before pd falls. Released with Vd = 0, the output latches at +1.7 to +1.8 V differential and recovers 33 to 65 us after Vd is set (65 us at ss_hot).
+The control must be set for each part and temperature, because f90 per volt of Vd - V0 spreads by 2.5 between corners. Below V0 the DC feedback turns positive and latches the OTA, and near V0 the output offset grows as 4 Vov / (Vd - V0). The smallest Vd is 35 mV, where the worst of 30 mismatch samples at tt has 130 mV of output offset and still leaves 75 mV to the output stage's floor and ceiling with a 1 Vpp tone. At 30 mV the offset reaches 165 mV. At start-up VCTRL must be settled before pd falls. Released with Vd = 0, the output latches at +1.74 to +1.80 V differential (the mean over the last tone period, with 0.59 to 0.85 Vpp of the tone still on it) and recovers 37 to 64 us after Vd is set (64 us at ss_hot).
 
-The phase at f90 moves with the control error as below (tt; the other corners agree within 7 percent on Vd).
+The phase at f90 moves with the control error as below (tt). The other corners agree within 7.2 percent on Vd, ss_cold at 40 mV being the furthest, but the mean error for 1 degree spreads much more.
 
 | Vd | Phase per mV of Vd | Vd error for 1 deg | Mean error for 1 deg |
 |---|---|---|---|
-| 40 mV | 1.99 deg | 0.50 mV | 22 mV (21 to 29 mV over the corners) |
-| 126.5 mV | 0.50 deg | 2.0 mV | 48 mV |
-| 400 mV | 0.15 deg | 6.8 mV | 69 mV |
+| 40 mV | 1.99 deg | 0.50 mV | 22 mV (21 to 31 mV over the corners) |
+| 126.5 mV | 0.50 deg | 2.0 mV | 48 mV (47 to 83 mV over the corners) |
+| 400 mV | 0.15 deg | 6.8 mV | 69 mV (67 to 158 mV over the corners) |
 
-Noise on Vd below f90 reaches the phase by the same slope, so for 0.1 degree rms at the low end the control noise must stay under 0.05 mV rms. These figures are from `signoff sim benches/datasheet.toml offset --samples 30`, `recover` and `control` on 2026-12-24, run with a fixed 0.9 V driver before the vcm pin was added.
+Noise on Vd below f90 reaches the phase by the same slope, so for 0.1 degree rms at the low end the control noise must stay under 0.05 mV rms. These figures are from `signoff sim benches/datasheet.toml offset --corner tt --samples 30 -j 3`, and from `signoff sim benches/datasheet.toml recover` and `control` at tt, ss_hot, ss_cold and ff_cold, run 2026-12-24 on the extracted core with the bias block and comparators as schematic.
 
 ## Modes
 
@@ -90,24 +90,24 @@ Noise on Vd below f90 reaches the phase by the same slope, so for 0.1 degree rms
 
 ## Characteristics
 
-The table below is from the sign-off before the vcm pin was added; the README's results table has the figures of the present design's CI run. From `signoff run signoff/epiqr.toml` on 2026-12-24, at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The core is the extracted layout; the bias block and the comparators are schematic. The tt column comes from the same run's tt folders (build/signoff/epiqr/spec/BENCH/tt/).
+The table was made on 2026-12-24 with one run for each bench and corner, `signoff sim signoff/epiqr.toml BENCH --corner CORNER`, for the benches ac, tran, stab, bias and testmode at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The THD, supply-current and model rows are from `signoff sim signoff/epiqr.toml thd`, `supply` and `model` at the same corners on the same day, and the phase-meter rows from `signoff sim signoff/epiqr.toml logic`, `reset` and `flow`. The core is the extracted layout, and the bias block and the comparators are schematic. The ac run at one corner also runs the 30 mismatch samples of the gain row at that corner, so the gain row covers the samples at every corner.
 
 | Parameter | Condition | tt | Worst | Limit |
 |---|---|---|---|---|
-| f90 | VCTRL = 40 mV | 5.43 kHz | 8.71 kHz (ff_cold) | at most 10 kHz |
-| f90 | VCTRL = 400 mV | 72.5 kHz | 45.9 kHz (ss_hot) | at least 40 kHz |
-| gain deviation | 0.1 to 10 f90, 30 mismatch samples | 0.096 dB nominal | 0.533 dB | at most 1 dB |
-| THD | 1 Vpp at f90, VCTRL = 40 mV | -53.5 dBc | -50.3 dBc (ss_cold) | at most -40 dBc |
-| THD | 1 Vpp at f90, VCTRL = 400 mV | -55.4 dBc | -52.1 dBc (ss_cold) | at most -40 dBc |
-| phase error | 1 Vpp at 20 kHz, VCTRL set for 20 kHz | 0.67 deg | 1.02 deg (ss_cold) | at most 2 deg |
-| wake-up | pd release to phase within 2 deg | 37.7 us | 37.7 us (ss_cold) | at most 100 us |
-| supply current | active, comparators off | 91.3 uA | | at most 120 uA |
-| supply current | power-down, 85 C | | 1.71 nA (ff_cold) | at most 20 nA (stretch) |
-| OTA loop phase margin | VCTRL = 40 and 400 mV | 82.2 deg | 80.8 deg (ff_cold) | at least 55 deg |
-| CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.5 deg | 73.9 deg (ff_cold) | at least 55 deg |
-| bias start-up | pd release and 1 ms supply ramp | 0.15 us | 0.15 us (tt) | at most 20 us |
-| test-mode phase error | comparators and XOR, 40 kHz | 0.00 deg | | at most 3 deg |
-| model f90 against the extracted IP | VCTRL = 40, 126.5 and 400 mV | 0.21 % | 0.32 % (ss_cold) | at most 4 % |
+| f90 | VCTRL = 40 mV | 5.43 kHz | 8.62 kHz (ff_cold) | at most 10 kHz |
+| f90 | VCTRL = 400 mV | 72.5 kHz | 46.0 kHz (ss_hot) | at least 40 kHz |
+| gain deviation | 0.1 to 10 f90, 30 mismatch samples | 0.095 dB nominal, 0.601 dB worst sample | 0.619 dB (ss_hot) | at most 1 dB |
+| THD | 1 Vpp at f90, VCTRL = 40 mV | -53.5 dBc | -50.1 dBc (ss_cold) | at most -40 dBc |
+| THD | 1 Vpp at f90, VCTRL = 400 mV | -55.4 dBc | -51.8 dBc (ss_cold) | at most -40 dBc |
+| phase error | 1 Vpp at 20 kHz, VCTRL set for 20 kHz | 0.71 deg | 1.10 deg (ss_cold) | at most 2 deg |
+| wake-up | pd release to phase within 2 deg | 38.3 us | 38.6 us (ss_cold) | at most 100 us |
+| supply current | active, comparators off | 93.8 uA | | at most 120 uA |
+| supply current | power-down, 85 C | | 1.86 nA (ff_cold) | at most 20 nA (stretch) |
+| OTA loop phase margin | VCTRL = 40 and 400 mV | 82.2 deg | 81.0 deg (ff_cold) | at least 55 deg |
+| CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.6 deg | 73.5 deg (ff_cold) | at least 55 deg |
+| bias start-up | pd release and 1 ms supply ramp | 0.13 us | 0.13 us (ss_cold) | at most 20 us |
+| test-mode phase error | comparators and XOR, 40 kHz | 0.001 deg | 0.004 deg (ff_cold) | at most 3 deg |
+| model f90 against the extracted IP | VCTRL = 40, 126.5 and 400 mV | 0.20 % | 0.36 % (ss_cold) | at most 4 % |
 | phase-meter testbench | 19 cases against the model | 0 failures | | none |
 | phase code against the model | 64 periods, 12 cases that read a phase | 0.034 deg | | at most 3 deg |
 | phase meter in Icarus | outputs unknown after reset | 0 bits | | none |
@@ -115,11 +115,20 @@ The table below is from the sign-off before the vcm pin was added; the README's 
 | phase meter through OpenROAD | setup slack, slow Liberty corner, 5 % derate | 4.62 ns | | at least 0 |
 | phase meter through OpenROAD | hold slack, fast Liberty corner, 5 % derate | 0.095 ns | | at least 0 |
 
-The model row compares the real-number model with the extracted IP (see the model's section). The phase-meter rows are RTL in Icarus (testbench and reset test) and the routed block from the stock OpenROAD flow on sg13g2_stdcell, which times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+At ss_cold, 2 of the 30 samples of the ac run (samples 6 and 10) found no operating point at VCTRL = 400 mV, where ngspice's transient fallback failed too, so the gain row at that corner covers the other 28 samples, whose worst is 0.419 dB. Every ac run at ss_cold, the nominal one included, reaches some of its operating points only through that fallback, as do the tran and stab runs at ss_cold and one operating point of the stab runs at tt and ff_cold. The model row compares the real-number model with the extracted IP (see the model's section). The phase-meter rows are RTL in Icarus (testbench and reset test) and the routed block from the stock OpenROAD flow on sg13g2_stdcell, which times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
-The wake-up is the time from the pd release until the phase of the output's fundamental, read over a sliding window of one input period and placed at the window's centre, stays within 2 degrees of its final value (benches/phase.py). The windows start at the release and slide in sixteenths of a period, and the settled phase is the mean over the last two periods. A whole period of integration removes any DC output offset. Over the 30 mismatch samples at tt, with output offsets from -21 to +31 mV, the phase error stays between 0.69 and 0.73 degrees and the wake-up between 37.9 and 38.4 us (`signoff sim signoff/epiqr.toml tran --corner tt --samples 30`, run before the vcm pin). The first reading falls half a period after the release, so no wake-up under 25 us can be read at 20 kHz. Most of the wake-up is the all-pass's own decay with a time constant of 1/(2 pi f90), which is why the figure is nearly the same at every corner. The model bench runs the model and the extracted IP side by side with a tone at the mid-control f90 and reads both the same way. At tt the model gives 24.6 us and the extracted IP 24.6 us, with the same half-period resolution (23 us at 21.7 kHz). Within that, the model's wake-up is t_bias (2.0 us at tt) and then the all-pass transient from balance, whose time constant is 1 / (2 pi f90), 7.3 us at 21.7 kHz.
+The wake-up is the time from the pd release until the phase of the output's fundamental, read over a sliding window of one input period and placed at the window's centre, stays within 2 degrees of its final value (benches/phase.py). The windows start at the release and slide in sixteenths of a period, and the settled phase is the mean over the last two periods. A whole period of integration removes any DC output offset. Over the 30 mismatch samples at tt, with DC output offsets from -21 to +31 mV (the mean of the differential output over the last two periods of each record), the phase error stays between 0.68 and 0.74 degrees and the wake-up between 38.1 and 38.5 us (`signoff sim signoff/epiqr.toml tran --corner tt --samples 30 -j 3`, 2026-12-24). The first reading falls half a period after the release, so no wake-up under 25 us can be read at 20 kHz. Most of the wake-up is the all-pass's own decay with a time constant of 1/(2 pi f90), which is why the figure is nearly the same at every corner.
 
-The THD stretch target of -55 dBc is met only at ss_hot at both ends and at tt at 400 mV; it is missed at ss_cold (-50.3 and -52.1 dBc), ff_cold (-52.4 and -54.4 dBc) and at tt at 40 mV (-53.5 dBc). Over 30 mismatch samples on the extracted core, f90 at 40 mV stays at or below 8.80 kHz at ff_cold and f90 at 400 mV at or above 45.67 kHz at ss_hot (`signoff sim signoff/epiqr.toml ac --corner ff_cold --samples 30`, and the same at ss_hot).
+Every harmonic of the output is the third, and it comes from the quads: their mobility falls with the gate field, which the cross-coupling does not cancel, and the width imbalance that sets V0 adds to it at the low end of the control. It grows as the square of the swing, so a smaller tone buys it back at 2 dB per dB (at tt and 40 mV on the schematic core, -58.5 dBc at 0.75 Vpp and -53.5 dBc at 1 Vpp, `signoff sim benches/review.toml thd_amplitude`). The stretch target of -55 dBc is met only at 400 mV at tt and ss_hot. The design review record (Distortion of the quads) gives the analysis and three attempts at the target.
+
+| THD at 1 Vpp and f90 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| VCTRL = 40 mV | -53.5 dBc | -54.8 dBc | -50.1 dBc | -52.6 dBc |
+| VCTRL = 400 mV | -55.4 dBc | -56.4 dBc | -51.8 dBc | -54.7 dBc |
+
+These are from `signoff sim signoff/epiqr.toml thd --corner CORNER` on 2026-12-24, with the core extracted and the bias block and comparators as schematic.
+
+Over 30 mismatch samples on the extracted core, f90 at 40 mV stays at or below 8.73 kHz at ff_cold and f90 at 400 mV at or above 45.81 kHz at ss_hot (`signoff sim signoff/epiqr.toml ac --corner ff_cold --samples 30 -j 3` and `signoff sim signoff/epiqr.toml ac --corner ss_hot --samples 30 -j 4`, 2026-12-24).
 
 The drawn core alone, driven with the bias block's nominal 2.5 uA and 0.9 V from the testbench (`signoff run signoff/core.toml`, benches/core_ac.sp), gives f90 at 400 mV of at least 45.7 kHz (ss_hot) and at 40 mV of at most 8.79 kHz (ff_cold). The same run passes DRC and LVS on the core.
 
@@ -129,7 +138,7 @@ The plot is made by `make sweep` (benches/sweep.py) from the schematic at tt.
 
 ![Gain over the 30 mismatch samples at tt](gain_mismatch.png)
 
-The gain of each of the 30 mismatch samples of the gain_flat row, on the extracted core at tt, against frequency over each sample's own f90, is made by `make mismatch-plot` (benches/mismatch.py reading the ac bench's responses, run 2026-12-24). The spread at 40 mV and low frequency comes from the offsets of the two quads. A difference dV0 between them sets the low-frequency gain to about 1 + dV0 / (Vd - V0), and Vd - V0 is only 29 mV at the low end of the control range. The worst samples reach 0.53 dB at 40 mV, 0.15 dB at 126.5 mV and 0.11 dB at 400 mV, which the sign-off run reads too.
+The gain of each of the 30 mismatch samples of the gain_flat row, on the extracted core at tt, against frequency over each sample's own f90, is made by `make mismatch-plot` (benches/mismatch.py reading the ac bench's responses). The present picture comes from that target's two commands, run on 2026-12-24 with four cores: `signoff sim signoff/epiqr.toml ac --corner tt --samples 30 -j 4 --out build/mismatch` and `python3 benches/mismatch.py build/mismatch/spec/ac --png doc/gain_mismatch.png`. The spread at 40 mV and low frequency comes from the offsets of the two quads. A difference dV0 between them sets the low-frequency gain to about 1 + dV0 / (Vd - V0), and Vd - V0 is only 29 mV at the low end of the control range. The worst samples reach 0.60 dB at 40 mV, 0.17 dB at 126.5 mV and 0.12 dB at 400 mV, and the ac bench's own figures of the same run give the same three values.
 
 ## Noise and supply rejection
 
@@ -158,24 +167,25 @@ Note that the output common mode follows vdda at high frequency. Its rejection f
 
 ## Output common mode and supply current
 
-The output common mode follows vcm, which the bias block makes from its beta multiplier, and so does the supply current. Both are read in the supply bench (benches/supply.sp) over the last 50 us of its active phase, with the comparators off. The four corners are from `signoff sim signoff/epiqr.toml supply --corner CORNER` on the extracted core, and the crossings from `signoff sim benches/crossings.toml supply --corner CROSSING` on the schematic, both run 2026-12-24.
+The output common mode follows vcm, which the bias block makes from its beta multiplier, and so does the supply current. Both are read in the supply bench (benches/supply.sp) with the comparators off. The active figures are averages over the last 50 us of the active phase, and the power-down current over the 50 us before pd falls. The four corners are from `signoff sim signoff/epiqr.toml supply --corner CORNER` on the extracted core, with the bias block and comparators as schematic. The same command adds a run at 85 C for each corner, for the power-down row, which gives the two 85 C rows below (at ss_cold it repeats ss_hot). The crossings are from `signoff sim benches/crossings.toml supply --corner CROSSING` on the schematic, which prints no 85 C run. All were run 2026-12-24.
 
-| Corner | View | vcm | Output common mode | Active current |
-|---|---|---|---|---|
-| tt, 3.3 V, 27 C | extracted | 0.900 V | 0.896 V | 91.3 uA |
-| ss_hot, 3.0 V, 85 C, wcs | extracted | 0.929 V | 0.927 V | 91.0 uA |
-| ss_cold, 3.0 V, -20 C, wcs | extracted | 0.935 V | 0.928 V | 72.5 uA |
-| ff_cold, 3.6 V, -20 C, bcs | extracted | 0.870 V | 0.866 V | 96.4 uA |
-| ff_cold at 85 C | extracted | 0.877 V | 0.877 V | 121.9 uA |
-| ss, 3.6 V, -20 C, wcs | schematic | 0.937 V | 0.930 V | 75.3 uA |
-| ff, 3.0 V, 85 C, bcs | schematic | 0.875 V | 0.874 V | 121.2 uA |
-| sf, 3.0 V, 85 C | schematic | 0.931 V | 0.929 V | 107.0 uA |
-| fs, 3.6 V, -20 C | schematic | 0.875 V | 0.869 V | 83.4 uA |
-| tt, wcs passives | schematic | 0.875 V | 0.871 V | 79.0 uA |
-| ss, 3.0 V, 85 C, bcs | schematic | 0.996 V | 0.995 V | 129.6 uA |
-| ff, 3.6 V, -20 C, wcs | schematic | 0.826 V | 0.820 V | 70.1 uA |
+| Corner | View | vcm | Output common mode | Active current | Power-down current |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | extracted | 0.900 V | 0.896 V | 93.8 uA | 0.023 nA |
+| ss_hot, 3.0 V, 85 C, wcs | extracted | 0.929 V | 0.927 V | 93.3 uA | 0.137 nA |
+| ss_cold, 3.0 V, -20 C, wcs | extracted | 0.935 V | 0.928 V | 74.1 uA | 0.0002 nA |
+| ff_cold, 3.6 V, -20 C, bcs | extracted | 0.870 V | 0.866 V | 99.3 uA | 0.260 nA |
+| tt at 85 C | extracted | 0.903 V | 0.902 V | 107.4 uA | 0.371 nA |
+| ff_cold at 85 C | extracted | 0.877 V | 0.877 V | 125.3 uA | 1.86 nA |
+| ss, 3.6 V, -20 C, wcs | schematic | 0.937 V | 0.930 V | 77.0 uA | 0.0005 nA |
+| ff, 3.0 V, 85 C, bcs | schematic | 0.875 V | 0.874 V | 124.6 uA | 1.91 nA |
+| sf, 3.0 V, 85 C | schematic | 0.931 V | 0.929 V | 109.6 uA | 0.792 nA |
+| fs, 3.6 V, -20 C | schematic | 0.875 V | 0.869 V | 85.8 uA | 0.003 nA |
+| tt, wcs passives | schematic | 0.875 V | 0.871 V | 81.3 uA | 0.059 nA |
+| ss, 3.0 V, 85 C, bcs | schematic | 0.996 V | 0.995 V | 132.5 uA | 0.141 nA |
+| ff, 3.6 V, -20 C, wcs | schematic | 0.826 V | 0.820 V | 72.9 uA | 0.746 nA |
 
-The CMFB holds the output common mode within 7.2 mV of vcm everywhere. vcm itself spans 0.826 V to 0.996 V, against the 60 mV that the plan allowed, and the current reaches 129.6 uA at ss, 85 C with bcs resistors. The specification's 120 uA binds at typical only, where it is 91.3 uA. The power-down row is taken at 85 C, which is why the ff_cold corner also appears at that temperature.
+The CMFB holds the output common mode within 7.1 mV of vcm everywhere, the largest offset being at ss_cold with the output below vcm. vcm itself spans 0.826 V (ff, -20 C, wcs) to 0.996 V (ss, 85 C, bcs). The active current reaches 132.5 uA at ss, 85 C with bcs resistors, and exceeds 120 uA also at ff, 3.0 V, 85 C (124.6 uA) and at ff_cold taken to 85 C (125.3 uA). The specification's 120 uA binds at typical only, where the current is 93.8 uA. The power-down current is specified at 85 C, where it is at most 1.86 nA (ff_cold) against the 20 nA stretch limit.
 
 ## Test mode and phase meter
 
@@ -285,34 +295,38 @@ The model bench (`make model CORNER=tt`, command benches/model.py) takes every p
 
 model_sum holds every pin of the core with a source and reads the differential current into the summing nodes. The pins are held at the common modes that the whole IP has in model_ota, because the designed offset V0 = epsilon Vov follows the channel potential of the quads, and the CMFB puts the outputs 34 mV below 0.9 V at ff_cold and 27 mV above it at ss_hot. With every pin at 0.9 V the model missed f90 at 40 mV by 1.3 percent at those corners.
 
-For t_bias, a 0.2 V differential input stays on through power-down, and after the release the output of the whole IP should rise as vin (1 - exp(-(t - t_bias) / tau)). t_bias and tau are taken from the last crossings of 50 and 90 percent of the final value. At tt the output first moves about 3.5 us after the release and then jumps onto that curve, so t_bias (2.0 us) is the delay of the equivalent rise and not the first movement.
+For t_bias, a 0.2 V differential input stays on through power-down, and after the release the output of the whole IP should rise as vin (1 - exp(-(t - t_bias) / tau)). t_bias and tau are taken from the last crossings of 50 and 90 percent of the final value. At tt the output first moves about 3.5 us after the release and then jumps onto that curve, so t_bias (2.1 us) is the delay of the equivalent rise and not the first movement.
 
 ### Model against transistors
 
 The bench runs the whole IP in AC with the ac bench's deck (100 Ohm sources, 1 pF loads) and reads the model's f90 from tones in Icarus. It does not compute f90 from the parameters. Each tone drives its own model instance, and the phase of vout against vin is taken by correlation over whole periods after twelve time constants of the pole, in two windows that must agree within 0.01 degrees. Nine tones spread over a factor of 9 around the transistor f90 bracket the crossing of -90 degrees, five tones 1 percent apart then pin it down by interpolation in log frequency, and a last tone at the result must read -90 degrees within 0.02 degrees. The row model_f90 takes the largest of the three errors by size.
 
-From the model bench at each corner (`make model-sweep`, build/model-sweep/spec/model/CORNER). The model bench of `signoff run signoff/epiqr.toml` on 2026-12-24 printed the same figures.
+From the model bench at each corner, run 2026-12-24 by `make model-sweep` (which calls `signoff sim signoff/epiqr.toml model -j 3 --out build/model-sweep`), with the core extracted and the bias block and comparators as schematic. The tt column is the same as that of `make model-params`, which writes model/params_tt.txt.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| K (uA/V2) | 5.341 | 3.702 | 6.420 | 7.685 |
-| V0 (mV) | 11.09 | 11.30 | 9.07 | 10.88 |
-| Vov (V) | 0.796 | 0.811 | 0.661 | 0.782 |
-| C1 (pF) | 4.497 | 4.945 | 4.942 | 4.049 |
-| C2 (pF) | 4.370 | 4.803 | 4.802 | 3.937 |
-| Ctot (pF) | 12.83 | 13.57 | 13.58 | 12.17 |
-| A0 (dB) | 116.6 | 125.5 | 124.2 | 105.4 |
-| wt / 2 pi (MHz) | 15.45 | 11.76 | 13.18 | 20.96 |
-| t_bias (us) | 2.04 | 1.17 | 3.12 | 2.39 |
-| f90 at 40 mV, model / extracted (kHz) | 5.433 / 5.430 | 3.411 / 3.408 | 6.350 / 6.340 | 8.717 / 8.709 |
-| f90 at 126.5 mV, model / extracted (kHz) | 21.66 / 21.70 | 13.67 / 13.69 | 24.06 / 24.13 | 34.54 / 34.62 |
-| f90 at 400 mV, model / extracted (kHz) | 72.64 / 72.49 | 45.96 / 45.90 | 79.64 / 79.39 | 115.6 / 115.3 |
-| f90_err_pct (limit 4 %) | 0.21 | 0.14 | 0.32 | 0.26 |
-| wake-up, model / extracted (us) | 24.58 / 24.61 | 44.96 / 45.03 | 20.94 / 21.03 | 26.17 / 26.20 |
+| K (uA/V2) | 5.341 | 3.709 | 6.408 | 7.685 |
+| V0 (mV) | 11.10 | 11.00 | 8.76 | 11.16 |
+| Vov (V) | 0.796 | 0.790 | 0.640 | 0.800 |
+| C1 (pF) | 4.497 | 4.946 | 4.944 | 4.048 |
+| C2 (pF) | 4.370 | 4.804 | 4.803 | 3.936 |
+| Ctot (pF) | 12.83 | 13.56 | 13.58 | 12.18 |
+| A0 (dB) | 116.6 | 125.5 | 124.2 | 105.5 |
+| wt / 2 pi (MHz) | 15.45 | 11.76 | 13.19 | 20.96 |
+| t_bias (us) | 2.08 | 2.19 | 3.56 | 2.44 |
+| f90 at 40 mV, model / extracted (kHz) | 5.433 / 5.429 | 3.454 / 3.451 | 6.404 / 6.397 | 8.631 / 8.624 |
+| f90 at 126.5 mV, model / extracted (kHz) | 21.66 / 21.70 | 13.74 / 13.76 | 24.09 / 24.17 | 34.45 / 34.52 |
+| f90 at 400 mV, model / extracted (kHz) | 72.64 / 72.49 | 46.10 / 46.02 | 79.59 / 79.30 | 115.5 / 115.2 |
+| f90_err_pct (limit 4 %) | 0.20 | 0.17 | 0.36 | 0.22 |
+| Vd for f90 = 20 kHz, extracted (mV) | 117.5 | 179.0 | 106.2 | 78.0 |
+| wake-up, model / extracted (us) | 38.15 / 38.33 | 38.16 / 38.22 | 38.61 / 38.58 | 38.30 / 38.36 |
+| wake-up, model minus extracted (us) | -0.18 | -0.06 | +0.02 | -0.07 |
 
-The wake-up pair comes from a 1 Vpp tone at the transistor f90 for Vd = 126.5 mV, with pd released at 10 us and five periods after it. The model and the whole IP are read alike, as the tran bench reads its run (benches/phase.py): the phase at each output zero crossing against the last input crossing of the same direction, the settled phase as the mean of the last four readings, and the wake-up as the time from the release to the first reading after which all stay within 2 degrees. This run is shorter than the tran bench's and releases at another point of the tone, so its wake-up is not the row's figure.
+At ss_cold the operating points of the extracted IP in the AC runs at 40 and 126.5 mV, in the search for Vd and in model_ota were reached only by ngspice's transient fallback, as the logs in the corner's folder show. The other corners converged without it.
 
-The gain agrees less well than f90. Between 0.1 and 10 f90 the model stays within 0.14 dB of 0 dB, while the extracted IP reads up to +0.18 dB (ff_cold) and -0.20 dB (ss_hot) at 0.1 f90 and 40 mV, and about +0.11 dB at 10 f90 and 400 mV. The low-frequency part comes from the two quads sitting at different channel potentials (input 0.9 V, output at the CMFB's level), so that their V0 differ and G_in / G_fb departs from 1 by up to 2.2 percent at 40 mV. The model has one V0 for both and cannot show it. The part at 10 f90 is beyond its one-pole OTA.
+The wake-up pair is taken at the condition of the tran row, where the wake-up lies well above the reading's floor of half a period (25 us at 20 kHz). For it the bench runs the tran bench's deck on the whole IP, which finds Vd for f90 = 20 kHz by secant steps in AC, then drives a 1 Vpp tone at 20 kHz, releases pd at 50 us and records 350 us. The model then repeats the record at the same Vd, with the tone's frequency and amplitude read from the transistor record at the pins, and with the same release time and run length. Note that the model runs at the transistors' Vd and not at its own Vd for 20 kHz, so its f90 there is off by its f90 error. Both records are read by benches/phase.py exactly as the tran row reads its run: the phase of the output's fundamental over one-period windows that slide in sixteenths of a period from the release, the settled phase as the mean over the last two periods, and the wake-up as the time from the release to the last exit from 2 degrees around it. The model's largest wake-up error is -0.18 us (-0.46 percent, 38.15 against 38.33 us) at tt, and it stays within 0.07 us at the other corners (wakeup_diff_us, `make model-sweep`).
+
+The gain agrees less well than f90. At 0.1, 1 and 10 times f90 the model stays within 0.15 dB of 0 dB, with its largest figure of -0.15 dB at ff_cold, 10 f90 and 40 mV. The extracted IP reads +0.015 to +0.025 dB at 0.1 f90 and 40 mV, and +0.10 to +0.14 dB at 10 f90 and 400 mV (ss_cold the highest). At low frequency the gain is G_in / G_fb, and in model_sum, with the pins at the common modes of the whole IP, that ratio departs from 1 by at most 0.32 percent (ff_cold) over the five control points, about 0.03 dB. The model has one K and one V0 for both quads and cannot show it. The part at 10 f90 is beyond its one-pole OTA.
 
 ![f90 against VCTRL, model and extracted IP, at the four corners](f90_corners.png)
 

@@ -50,7 +50,7 @@ The extracted core names its inner nets xota_foldp where the schematic has xota.
 
 ## Operating points that still fall back
 
-With the drawn core, some operating points of the ac, stab, thd and tran decks at ss_cold, ss_hot, ff_cold and once at tt still fall back to ngspice's transient solution, which the sign-off run notes. No node floats there: each block converges on its own, and small changes (the sparse or KLU solver, a nodeset, one device removed) move the failure to another corner. The fallback solutions agree with converged ones within 0.1 mV at the outputs, the ac sweep checks its control voltage at every operating point, and the test-mode deck now starts in power-down, whose operating point converges directly; before that it failed outright at tt once.
+With the drawn core, some operating points of the ac, stab, thd and tran decks at ss_cold, ss_hot, ff_cold and once at tt still fall back to ngspice's transient solution, which the sign-off run notes. No node floats there: each block converges on its own, and small changes (the sparse or KLU solver, a nodeset, one device removed) move the failure to another corner. The fallback solutions agree with converged ones within 0.1 mV at the outputs, the ac sweep checks its control voltage at every operating point, and the test-mode deck now starts in power-down, whose operating point converges directly; before that it failed outright at tt once. The datasheet's ac run at ss_cold over 30 mismatch samples (`signoff sim signoff/epiqr.toml ac --corner ss_cold`, 2026-12-24) found no operating point at all at Vd = 400 mV in samples 6 and 10: gmin and source stepping failed, and the transient fallback stopped with "timestep too small" at the bench's vcm copy. The sign-off runs the mismatch samples at tt only, where all 30 converge. The cause is not found yet and stays open with the fallbacks above.
 
 ## First assembly of the drawn core
 
