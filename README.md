@@ -54,9 +54,9 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 | gain deviation, 0.1 to 10 f90, 30 mismatch samples | at most 1 dB | 0.601 dB | tt sample 25 | extracted core |
 | gain deviation at VCTRL = 40 mV, input common mode at vcm +-50 mV (own row) | at most 1 dB | 0.359 dB | ss_hot | extracted core |
 | output common mode against the vcm pin (own row) | at most 20 mV | 7.17 mV | ss_cold | extracted core |
-| THD at f90, VCTRL = 40 mV | at most -40 dBc | -50.32 dBc | ss_cold | extracted core |
-| THD at f90, VCTRL = 400 mV | at most -40 dBc | -52.07 dBc | ss_cold | extracted core |
-| THD stretch (both ends) | at most -55 dBc | -50.32 dBc (missed) | ss_cold | extracted core |
+| THD at f90, VCTRL = 40 mV | at most -40 dBc | -50.09 dBc | ss_cold | extracted core |
+| THD at f90, VCTRL = 400 mV | at most -40 dBc | -51.78 dBc | ss_cold | extracted core |
+| THD stretch (both ends) | at most -55 dBc | -50.09 dBc (missed) | ss_cold | extracted core |
 | phase error at 20 kHz, typical | at most 2 deg | 0.71 deg | tt | extracted core |
 | phase error at 20 kHz, every corner | at most 2 deg | 1.10 deg | ss_cold | extracted core |
 | wake-up | at most 100 us | 38.6 us | ss_cold | extracted core |
@@ -74,6 +74,8 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 | routing and DRC violations | none | 0 (14 chip-level density items not counted) | | routed block |
 | setup slack, slow Liberty corner, 5 % derate | at least 0 | 4.623 ns | | routed block |
 | hold slack, fast Liberty corner, 5 % derate | at least 0 | 0.095 ns | | routed block |
+
+THD at 1 Vpp on the extracted core, at 40 and 400 mV of control, is -53.54 and -55.41 dBc at tt, -54.75 and -56.40 dBc at ss_hot, -50.09 and -51.78 dBc at ss_cold and -52.62 and -54.70 dBc at ff_cold, so the -55 dBc stretch is met only at 400 mV at tt and ss_hot (`signoff sim signoff/epiqr.toml thd --corner CORNER`, 2026-12-24).
 
 The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.70 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. signoff/pending lists what is open: the THD stretch, with its source and three recorded attempts (design review record, Distortion of the quads), and the bias block and the comparators, which are not drawn yet. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
