@@ -69,7 +69,7 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 | core DRC and LVS | clean, match | clean, match | | layout |
 | model against transistors on f90, VCTRL = 40, 126.5 and 400 mV | at most 4 % | 0.36 % | ss_cold | model against extracted core |
 | phase-meter testbench against the model | no failure | 0 failures in 19 cases | | RTL and model |
-| 64-period phase code against the model phase | at most 3 deg | 0.034 deg | | RTL and model |
+| 64-period phase code against the model phase | at most 3 deg | 0.032 deg | | RTL and model |
 | outputs unknown after reset | none | 0 | | RTL |
 | routing and DRC violations | none | 0 (14 chip-level density items not counted) | | routed block |
 | setup slack, slow Liberty corner, 5 % derate | at least 0 | 4.623 ns | | routed block |
@@ -77,9 +77,9 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 
 THD at 1 Vpp on the extracted core, at 40 and 400 mV of control, is -53.54 and -55.41 dBc at tt, -54.75 and -56.40 dBc at ss_hot, -50.09 and -51.78 dBc at ss_cold and -52.62 and -54.70 dBc at ff_cold, so the -55 dBc stretch is met only at 400 mV at tt and ss_hot (`signoff sim signoff/epiqr.toml thd --corner CORNER`, 2026-12-24).
 
-The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.70 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. signoff/pending lists what is open: the THD stretch, with its source and three recorded attempts (design review record, Distortion of the quads), and the bias block and the comparators, which are not drawn yet. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
+The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.71 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. signoff/pending lists what is open: the THD stretch, with its source and three recorded attempts (design review record, Distortion of the quads), and the bias block and the comparators, which are not drawn yet. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
 
-`.ci/run` on a clean clone, with an empty HOME, took 7 min 36 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 249 tests passed), against a budget of 20 minutes. The input driver takes its common mode from the vcm pin in every bench. The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
+`.ci/run` on a clean clone, with an empty HOME, took 7 min 24 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 270 tests passed), against a budget of 20 minutes. The input driver takes its common mode from the vcm pin in every bench. The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
 
 ## Layout of the repository
 

@@ -90,7 +90,7 @@ Noise on Vd below f90 reaches the phase by the same slope, so for 0.1 degree rms
 
 ## Characteristics
 
-The table was made on 2026-12-24 with one run for each bench and corner, `signoff sim signoff/epiqr.toml BENCH --corner CORNER`, for the benches ac, tran, stab, bias and testmode at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The THD, supply-current and model rows are from `signoff sim signoff/epiqr.toml thd`, `supply` and `model` at the same corners on the same day, and the phase-meter rows from `signoff sim signoff/epiqr.toml logic`, `reset` and `flow`. The core is the extracted layout, and the bias block and the comparators are schematic. The ac run at one corner also runs the 30 mismatch samples of the gain row at that corner, so the gain row covers the samples at every corner.
+The table was made on 2026-12-24 with one run for each bench and corner, `signoff sim signoff/epiqr.toml BENCH --corner CORNER`, for the benches ac, tran, stab, bias and testmode at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The THD, supply-current and model rows are from `signoff sim signoff/epiqr.toml thd`, `supply` and `model` at the same corners on the same day, and the phase-meter rows from the logic, reset and flow benches of `signoff run signoff/epiqr.toml` on the same day, after model/params_tt.txt was regenerated. The core is the extracted layout, and the bias block and the comparators are schematic. The ac run at one corner also runs the 30 mismatch samples of the gain row at that corner, so the gain row covers the samples at every corner.
 
 | Parameter | Condition | tt | Worst | Limit |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The table was made on 2026-12-24 with one run for each bench and corner, `signof
 | test-mode phase error | comparators and XOR, 40 kHz | 0.001 deg | 0.004 deg (ff_cold) | at most 3 deg |
 | model f90 against the extracted IP | VCTRL = 40, 126.5 and 400 mV | 0.20 % | 0.36 % (ss_cold) | at most 4 % |
 | phase-meter testbench | 19 cases against the model | 0 failures | | none |
-| phase code against the model | 64 periods, 12 cases that read a phase | 0.034 deg | | at most 3 deg |
+| phase code against the model | 64 periods, 12 cases that read a phase | 0.032 deg | | at most 3 deg |
 | phase meter in Icarus | outputs unknown after reset | 0 bits | | none |
 | phase meter through OpenROAD | routing and DRC violations | 0 | | none |
 | phase meter through OpenROAD | setup slack, slow Liberty corner, 5 % derate | 4.62 ns | | at least 0 |
@@ -229,7 +229,7 @@ The testbench (tb/logic_tb.sv, `make logic`) runs the RTL around the real-number
 | start held high through reset | 43.1 kHz | no measurement after the release |
 | no input | cmp_en low | timeout and no_output, frame after 2^18 clocks |
 
-All 19 cases pass (failures = 0), and the largest code error over the 12 cases that read a phase is 0.034 degrees. The Icarus reset test (tb/reset_tb.sv, `make reset`) drives the inputs unknown or random through each reset, releases it off the clock grid, and asserts it in the middle of a window and of a frame; over 37,417 clock cycles after the releases no output bit is unknown (x_outputs = 0).
+All 19 cases pass (failures = 0), and the largest code error over the 12 cases that read a phase is 0.032 degrees. The Icarus reset test (tb/reset_tb.sv, `make reset`) drives the inputs unknown or random through each reset, releases it off the clock grid, and asserts it in the middle of a window and of a frame; over 37,417 clock cycles after the releases no output bit is unknown (x_outputs = 0).
 
 ### Phase meter layout
 
