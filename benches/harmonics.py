@@ -1,9 +1,7 @@
 """THD and HD3 of wrdata records (time, vin, vout), and the law of HD3 against input amplitude."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -30,9 +28,8 @@ def parse(arguments):
 
 def record_figures(path):
     vin, vout = thd.spectrum(path)
-    harmonics = sum(vout[k] ** 2 for k in thd.HARMONICS)
     return {
-        "thd_dbc": 10 * math.log10(max(harmonics / vout[1] ** 2, 1e-30)),
+        "thd_dbc": thd.thd_of(vout),
         "hd3_dbc": 20 * math.log10(max(vout[3] / vout[1], 1e-15)),
         "vin_vpp": 2 * vin,
     }
@@ -63,7 +60,7 @@ def measure(folder, law, stems):
 
 def main():
     wavefile.main(lambda folder: measure(folder, *parse(sys.argv[1:])),
-                  folder=lambda: Path(os.environ.get("SIGNOFF_DIR") or "."))
+                  folder=lambda: wavefile.run_dir([]))
 
 
 if __name__ == "__main__":

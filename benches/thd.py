@@ -73,10 +73,14 @@ def spectrum(path):
     return amplitudes["vin"][PERIODS], vout[[k * PERIODS for k in range(max(HARMONICS) + 1)]]
 
 
-def thd_dbc(path):
-    _, vout = spectrum(path)
+def thd_of(vout):
+    """THD in dBc of harmonic amplitudes indexed by order, fundamental at 1."""
     harmonics = sum(vout[k] ** 2 for k in HARMONICS)
     return 10 * math.log10(max(harmonics / vout[1] ** 2, 1e-30))
+
+
+def thd_dbc(path):
+    return thd_of(spectrum(path)[1])
 
 
 def measure(folder):
