@@ -1,5 +1,6 @@
 EPIQR core distortion with the real OTA and an ideal common-mode loop, 1 Vpp differential at f90
 .include benches/core_fixture.inc
+.include benches/core_network.inc
 
 iota ib_ota 0 2.5u
 
@@ -8,25 +9,7 @@ iota ib_ota 0 2.5u
 * integrator holds the output common mode exactly on vcm, and the proportional
 * gain of 0.3 puts the crossover near the real CMFB's 0.4 MHz.
 .subckt core_ideal_cmfb inp inn outp outn vctrlp vctrln sump sumn vcm ib_ota pd vdda vssa
-xmrc_in inp inn sumn sump vctrln vctrlp vssa mrc w1=3.75u w2=3.7u
-xmrc_fb outp outn sumn sump vctrlp vctrln vssa mrc w1=3.7u w2=3.75u
-
-xc2p1 sumn outp cap_cmim w=26.9u l=26.9u
-xc2p2 sumn outp cap_cmim w=26.9u l=26.9u
-xc2p3 sumn outp cap_cmim w=26.9u l=26.9u
-xc2p4 sumn outp cap_cmim w=26.9u l=26.9u
-xc2n1 sump outn cap_cmim w=26.9u l=26.9u
-xc2n2 sump outn cap_cmim w=26.9u l=26.9u
-xc2n3 sump outn cap_cmim w=26.9u l=26.9u
-xc2n4 sump outn cap_cmim w=26.9u l=26.9u
-xc1p1 sumn inp cap_cmim w=27.3u l=27.3u
-xc1p2 sumn inp cap_cmim w=27.3u l=27.3u
-xc1p3 sumn inp cap_cmim w=27.3u l=27.3u
-xc1p4 sumn inp cap_cmim w=27.3u l=27.3u
-xc1n1 sump inn cap_cmim w=27.3u l=27.3u
-xc1n2 sump inn cap_cmim w=27.3u l=27.3u
-xc1n3 sump inn cap_cmim w=27.3u l=27.3u
-xc1n4 sump inn cap_cmim w=27.3u l=27.3u
+xnetwork inp inn outp outn vctrlp vctrln sump sumn vssa core_network
 
 xota sump sumn outp outn cmfb ib_ota pd vdda vssa ota
 

@@ -25,7 +25,7 @@ foreach vdv 0.04 0.4
     quit 1
   end
   let f90_khz = f90/1000
-  echo "f90_{$tag}_khz = $&f90_khz"
+  echo "f90_thd_{$tag}_khz = $&f90_khz"
 
   * the last four of eight periods are analysed, 256 steps a period
   let tstop = 8/f90
