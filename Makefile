@@ -42,6 +42,7 @@ model-sweep: layout build/.setup
 	  --png doc/f90_corners.png --csv doc/f90_corners.csv
 
 # the drawn core, from the KLayout script
+DRAWN := core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p build/gds
@@ -50,9 +51,10 @@ layout:
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd input=build/gds/core.gds -rd output=doc/core_layout.png
 
-# our own measurement of LU.b and the wide-metal spacing
+# our own measurement of LU.b and the wide-metal spacing, and the kit's antenna deck, on every drawn block
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/core.gds
+	for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds || exit 1; done
+	$(PYTHON) layout/antenna.py $(DRAWN:%=build/gds/%.gds) --run-dir build/antenna
 
 # the phase meter through the OpenROAD flow, and its picture for the datasheet
 FLOW_GDS := build/flow/results/ihp-sg13g2/phase_meter/base/6_final.gds
