@@ -16,6 +16,7 @@ from wavefile import WaveError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+TESTBENCHES = ROOT / "tb"
 MODEL = ROOT / "model" / "epiqr_model.sv"
 
 # control points of the comparison, V
@@ -335,7 +336,7 @@ class Model:
         lines = [f"{vd:.9e} {hertz:.9e} {self.settle(vd):.9e} {max(1, math.ceil(hertz * 20e-6))}"
                  for hertz in frequencies]
         listing.write_text("\n".join(lines) + "\n")
-        text = icarus(self.folder, name, [BENCHES / "model_tones.sv", MODEL],
+        text = icarus(self.folder, name, [TESTBENCHES / "model_tones.sv", MODEL],
                       [f"+epiqr_params={self.params_path.resolve()}", f"+tones={listing.name}"],
                       [f"model_tones.TONES={len(frequencies)}"])
         return tone_readings(text, len(frequencies), f"{name}.log")
@@ -365,7 +366,7 @@ class Model:
 
     def wake_record(self, vd, hertz, amplitude, release, stop):
         path = self.folder / "model_wake.dat"
-        icarus(self.folder, "model_wake", [BENCHES / "model_wake.sv", MODEL],
+        icarus(self.folder, "model_wake", [TESTBENCHES / "model_wake.sv", MODEL],
                [f"+epiqr_params={self.params_path.resolve()}", f"+vd={vd}", f"+hertz={hertz}",
                 f"+amplitude={amplitude}", f"+release={release}", f"+stop={stop}",
                 f"+out={path.name}"])

@@ -87,9 +87,9 @@ The three planted faults are caught: the bias start-up opened (spec:bias_startup
 |---|---|
 | cells/ | subcircuits: mrc, ota, cmfb, bias, comparator, core, epiqr |
 | rtl/ | the test-mode phase meter |
-| tb/ | the phase meter's testbench against the model, its Icarus reset test and their runner |
+| tb/ | every SystemVerilog testbench: the phase meter's against the model, its Icarus reset test, their runner, and the model bench's tone and wake-up testbenches |
 | layout/ | the core's layout script (core.py with one module per group), its picture and our own rule checks |
-| benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration, the model bench and its Icarus testbenches |
+| benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration and the model bench |
 | model/ | the real-number model of the shifter and its generated tt parameter file |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | flow/ | the phase meter's OpenROAD flow: settings, constraints, step hooks, report reader and layout picture |
