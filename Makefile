@@ -41,15 +41,17 @@ model-sweep: layout build/.setup
 	$(PYTHON) benches/model_sweep.py build/model-sweep/spec/model --work build/model-sweep/sweep \
 	  --png doc/f90_corners.png --csv doc/f90_corners.csv
 
-# the drawn core, from the KLayout script
-DRAWN := core
+# the drawn blocks, each from its own KLayout script
+DRAWN := core bias comparator
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p build/gds
-	$(KLAYOUT) -r layout/core.py -rd output=build/gds/core.gds
+	for cell in $(DRAWN); do $(KLAYOUT) -r layout/$$cell.py -rd output=build/gds/$$cell.gds || exit 1; done
 
 layout-png: layout
 	$(KLAYOUT) -r layout/picture.py -rd input=build/gds/core.gds -rd output=doc/core_layout.png
+	$(KLAYOUT) -r layout/picture.py -rd input=build/gds/bias.gds -rd output=doc/bias_layout.png -rd width=640 -rd height=120 -rd text=false
+	$(KLAYOUT) -r layout/picture.py -rd input=build/gds/comparator.gds -rd output=doc/comparator_layout.png -rd width=400 -rd height=600
 
 # our own measurement of LU.b and the wide-metal spacing, and the kit's antenna deck, on every drawn block
 rules: layout

@@ -12,7 +12,7 @@ vdda1 vdda1 0 {vdd}
 vload1 vload1 0 {vdd}
 vpd1 pd1 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 ven1 en1 0 0
-xbias1 ota1 cmfb1 cmp1_1 cmp2_1 vcm1 pd1 en1 vdda1 0 bias
+xbias1 ota1 cmfb1 cmp1_1 cmp2_1 vcm1 on1 pd1 en1 vdda1 0 bias
 vm_ota1 d_ota1 ota1 0
 vm_cmfb1 d_cmfb1 cmfb1 0
 vm_cmp1_1 d_cmp1_1 cmp1_1 0
@@ -26,7 +26,7 @@ cg_vcm1 vcm1 0 0.2p
 * case 2, vdda ramp
 vdda2 vdda2 0 pwl(0 0 1m {vdd})
 vpd2 pd2 0 0
-xbias2 ota2 cmfb2 cmp1_2 cmp2_2 vcm2 pd2 vdda2 vdda2 0 bias
+xbias2 ota2 cmfb2 cmp1_2 cmp2_2 vcm2 on2 pd2 vdda2 vdda2 0 bias
 vm_ota2 d_ota2 ota2 0
 vm_cmfb2 d_cmfb2 cmfb2 0
 vm_cmp1_2 d_cmp1_2 cmp1_2 0

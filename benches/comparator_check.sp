@@ -24,7 +24,7 @@ vddd_xor vddd_xor 0 {vddd}
 ven cmp_en 0 pwl(0 {vdd} 80u {vdd} 80.01u 0)
 vpd pd 0 0
 
-xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm pd cmp_en vdda 0 bias
+xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm cmp_on pd cmp_en vdda 0 bias
 xcmp_in inp inn q_in ib_cmp1 cmp_en vdda_cmp vddd_cmp 0 comparator
 xcmp_out outp outn q_out ib_cmp2 cmp_en vdda_cmp vddd_cmp 0 comparator
 xxor phase q_in q_out vddd_xor 0 sg13g2_xor2_1

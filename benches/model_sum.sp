@@ -21,7 +21,7 @@ vsumn sumn 0 dc @SUM_CM@ ac 0 180
 * capacitance counts in Ctot. Its outputs are held, so it runs open loop and
 * its inner nodes go where they will; only its gate admittance matters here.
 xcore inp inn outp outn vctrlp vctrln sump sumn sump sumn cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
-xbias ib_ota ib_cmfb vdda vdda vcm pd cmp_en vdda vssa bias
+xbias ib_ota ib_cmfb vdda vdda vcm cmp_on pd cmp_en vdda vssa bias
 
 .control
 set num_threads=1

@@ -28,9 +28,7 @@ cln outn 0 {cload}
 * the summing nodes and to the CMFB output.
 .subckt epiqr_open inp inn outp outn vctrlp vctrln pd cmp_en vcm vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate
 xcore inp inn outp outn vctrlp vctrln sump sumn gatep gaten cmfb cmfb_gate ib_ota ib_cmfb vcm pd vdda vssa core
-xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm pd cmp_en vdda vssa bias
-xnor_pd cmp_en_b pd cmp_on vdda vssa epiqr_nor2
-xinv_en cmp_en cmp_en_b vdda vssa epiqr_inv
+xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm cmp_on pd cmp_en vdda vssa bias
 xcmp_in inp inn cmp_in_q ib_cmp1 cmp_on vdda vddd vssa comparator
 xcmp_out outp outn cmp_out_q ib_cmp2 cmp_on vdda vddd vssa comparator
 .ends epiqr_open

@@ -1,6 +1,6 @@
-* bias: beta multiplier with start-up and power-down, reference sinks and vcm
+* bias: beta multiplier with start-up and power-down, reference sinks, vcm and the comparator enable
 
-.subckt bias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm pd cmp_en vdda vssa
+.subckt bias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm cmp_on pd cmp_en vdda vssa
 
 * PMOS mirror
 xmp_ref vgn vpg vdda vdda sg13_hv_pmos w=2u l=4u ng=1 $ long L for supply rejection
@@ -60,12 +60,13 @@ xmn_off vgc cmp_en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xmn_cmp1 ib_cmp1 vgc vssa vssa sg13_hv_nmos w=2.2u l=4u ng=1 $ 1:1 with xmn_ref
 xmn_cmp2 ib_cmp2 vgc vssa vssa sg13_hv_nmos w=2.2u l=4u ng=1
 
-* wire loads
-xwvgn vgn vssa cparasitic c=30f
-xwvcm vcm vssa cparasitic c=10f
-xwvpg vpg vssa cparasitic c=10f
-xwnr nr vssa cparasitic c=10f
-xwx x vssa cparasitic c=5f
-xwvgc vgc vssa cparasitic c=10f
+* comparator enable
+* cmp_on is cmp_en and not pd. pd drives the upper PMOS of the NOR and holds
+* the middle node at vdda whenever the IP is on. With cmp_en_b on top that node
+* floated in normal mode and stalled the operating point at ss, 3.0 V, -20 C.
+xmp_onb on_mid pd vdda vdda sg13_hv_pmos w=1.2u l=0.45u ng=1 $ twice xmp_eninv, as two are in series
+xmp_ona cmp_on cmp_en_b on_mid vdda sg13_hv_pmos w=1.2u l=0.45u ng=1
+xmn_ona cmp_on cmp_en_b vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
+xmn_onb cmp_on pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 .ends bias

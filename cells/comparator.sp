@@ -45,12 +45,4 @@ xmn_offtail tail en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1   $ a floating tai
 xmn_offleft left en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1   $ diode loads carry no current when off
 xmn_offright right en_b vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 
-* wire loads
-xwinp inp vssa cparasitic c=10f
-xwinn inn vssa cparasitic c=10f
-xwtail tail vssa cparasitic c=5f
-xwstage2 stage2 vssa cparasitic c=5f
-xwstage3 stage3 vssa cparasitic c=5f
-xwout out vssa cparasitic c=10f
-
 .ends comparator

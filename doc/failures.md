@@ -91,3 +91,19 @@ The second attempt kept the bulks on vcm and cut epsilon from 1.35 to 0.95 perce
 ## THD stretch, third attempt: equal devices with a level-shifted control
 
 The third attempt made both pairs of each quad equal (epsilon = 0, bulks on vcm) and put V0 into the control line instead: an ideal 10 mV level shift between the vctrln pin and the gates that it drives in both quads. THD on the schematic core with ideal bias: -60.39/-59.71 dBc at tt, -55.71/-55.20 at ss_cold and -58.36/-57.66 at ff_cold, which meets the stretch with 0.7 and 0.2 dB to spare. f90_low 9.15 kHz (ff_cold), f90_high 46.35 kHz (ss_hot), gain_flat 0.472 dB, gain_incm 0.309 dB, current 95.0 uA at tt, OTA phase margin 80.1 and CMFB phase margin 65.4 degrees. Its patch is benches/attempts/thd_attempt3_level_shift.patch. It was not kept. Its level shift is an ideal source: a real one is a current through a resistor, whose mismatch and temperature drift enter V0 directly, and its bias current flows into the control pins, which today carry gate load only. The bulks on vcm need each quad in an isolated p-well in its own deep n-well, which changes the drawn quad array, and their junctions load vcm and take 9 degrees of the CMFB phase margin. With 0.2 dB of margin on ideal stand-ins, the real parts would have to add almost nothing. The stretch stays open (signoff/pending).
+
+## Resistor segments too close for the salicide block
+
+The first drawing of the bias block stacked the eight segments of xr_deg and their two dummies at a pitch of 1.8 um. The rppd cell draws its SalBlock 0.2 um beyond the poly on each side, so neighbouring segments left 0.40 um of SalBlock space against the 0.42 um of Sal.b, and DRC flagged nine gaps. The pitch is now 1.85 um.
+
+## Start-up fault hidden by the extracted bias block
+
+tests/faults/bias_startup_open.patch opened the kick device's drain in cells/bias.sp only. Once the bias block got its layout key in signoff/epiqr.toml, the benches simulated the extracted layout, which the patch left untouched, and the bias row still read 0.14 us at tt with the fault in place (signoff sim signoff/epiqr.toml bias --corner tt on a patched copy, extracted bias block). The patch now opens the same drain in layout/bias.py as well, and the fault rebuilds the GDS with make layout. The two views then still match, and the pd-release case never starts (start_us = 1000 in the same run on a copy with the new patch).
+
+## Comparator layout: a shared track stretched over its neighbour
+
+To keep the comparator's rows short, nets whose Metal2 spans do not overlap share one track. In the load mirror row, left and stage2 first shared a track, and the call that gives the left and right tracks equal length stretched every left track to the span of the left gate track, across stage2. LVS found left and stage2 joined. stage2 now shares its track with turn, which the equal-length call leaves alone.
+
+## Comparator layout: the inverter's gate track reached into the rows
+
+The vddd inverter sits beside the load mirror row, and its stage3 gate track first ran left to a trunk inside the rows, where it touched the mirror row's dummy gate track on vssa (centres 0.4 um apart, so the two 0.4 um tracks met). LVS found stage3 on vssa. The stage3 trunk now runs beside the vddd well, so that the inverter's tracks stay outside the rows.
