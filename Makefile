@@ -66,13 +66,19 @@ flow:
 flow-png: flow
 	$(KLAYOUT) -r layout/picture.py -rd input=$(FLOW_GDS) -rd output=doc/phase_meter_layout.png -rd width=640 -rd height=640 -rd text=false
 
-# corner crossings on the schematic, outside CI
-crossings:
+# corner crossings, outside CI: the rows on the drawn blocks, then the
+# schematic headroom at each crossing corner
+CROSSINGS := ss_3v6_cold ff_3v0_hot sf_3v0_hot fs_3v6_cold tt_wcs ss_hot_bcs ff_cold_wcs
+crossings: layout
 	signoff run benches/crossings.toml -j $(shell nproc)
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml headroom --schematic --corner $$corner --out build/crossings-headroom/$$corner || exit 1; \
+	done
 
-# design-review runs outside CI: make quad CORNER=ss_hot
-$(REVIEW):
-	signoff sim benches/review.toml $@ --corner $(CORNER)
+# design-review runs outside CI: make quad CORNER=ss_hot; headroom reads
+# devices under their schematic names
+$(REVIEW): layout
+	signoff sim benches/review.toml $@ --corner $(CORNER) $(if $(filter headroom,$@),--schematic)
 
 # datasheet runs on the extracted core, outside CI: make datasheet-noise CORNER=ss_hot
 $(DATASHEET:%=datasheet-%): datasheet-%: layout

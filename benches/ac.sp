@@ -1,5 +1,6 @@
 EPIQR small-signal response at Vd = 40, 126.5 and 400 mV
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm dc 0 ac 0.5
 vsrcn srcn incm dc 0 ac 0.5 180

@@ -33,5 +33,4 @@ xdut inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vcm vdda vddd 
 .include cells/core.sp
 .include cells/epiqr.sp
 
-.include benches/nodeset.inc
 .nodeset v(xdut.sump)=0.9 v(xdut.sumn)=0.9 v(xdut.cmfb)=0.9

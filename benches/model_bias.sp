@@ -1,5 +1,6 @@
 EPIQR model bench: DC input held through power-down and its release, Vd = 400 mV
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 * 0.2 V differential, present before the release
 vsrcp srcp incm dc 0.1

@@ -1,5 +1,6 @@
 EPIQR model bench: OTA gain in the closed loop, loaded as in the IP, Vd = 40 mV
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm dc 0 ac 0.5
 vsrcn srcn incm dc 0 ac 0.5 180

@@ -1,6 +1,6 @@
 EPIQR phase modulation by a 1 mV sine on Vd, 1 Vpp at 20 kHz, Vd = 126.5 mV
 .include benches/fixture.inc
-.include benches/nodeset_extracted.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm dc 0 ac 0.5 sin(0 0.25 20k)
 vsrcn srcn incm dc 0 ac 0.5 180 sin(0 -0.25 20k)

@@ -1,6 +1,6 @@
 EPIQR output DC offset against Vd, from 400 mV down to 20 mV
 .include benches/fixture.inc
-.include benches/nodeset_extracted.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm dc 0
 vsrcn srcn incm dc 0

@@ -32,15 +32,16 @@ vtn gaten sumn dc 0 ac 0.5 180
 * Nodesets on every OTA and CMFB node. At Vd = 40 mV the loop's DC feedback
 * is only 1/110 and Newton otherwise leaves its basin and falls back to a
 * transient operating point, which the all-pass time constant leaves unsettled.
+* The inner nodes are named as extracted: the deck runs on the drawn core.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9
 .nodeset v(gatep)=0.9 v(gaten)=0.9 v(cmfb)=0.9
-.nodeset v(xcore.xota.foldp)=0.43 v(xcore.xota.foldn)=0.43 v(xcore.xota.tail)=1.53
-.nodeset v(xcore.xota.o1p)={vdd-0.82} v(xcore.xota.o1n)={vdd-0.82}
-.nodeset v(xcore.xota.midp)={vdd-0.82} v(xcore.xota.midn)={vdd-0.82}
-.nodeset v(xcore.xota.loadp)={vdd-0.31} v(xcore.xota.loadn)={vdd-0.31}
-.nodeset v(xcore.xota.nbias)=0.88 v(xcore.xota.ncas)=1.18 v(xcore.xota.pcas)={vdd-1.15}
+.nodeset v(xcore.xota_foldp)=0.43 v(xcore.xota_foldn)=0.43 v(xcore.xota_tail)=1.53
+.nodeset v(xcore.xota_o1p)={vdd-0.82} v(xcore.xota_o1n)={vdd-0.82}
+.nodeset v(xcore.xota_midp)={vdd-0.82} v(xcore.xota_midn)={vdd-0.82}
+.nodeset v(xcore.xota_loadp)={vdd-0.31} v(xcore.xota_loadn)={vdd-0.31}
+.nodeset v(xcore.xota_nbias)=0.88 v(xcore.xota_ncas)=1.18 v(xcore.xota_pcas)={vdd-1.15}
 .nodeset v(ib_ota)={vdd-0.83} v(ib_cmfb)={vdd-0.95}
-.nodeset v(xcore.xcmfb.sense)=0.9 v(xcore.xcmfb.tail)=2.0 v(xcore.xcmfb.dump)=0.9
+.nodeset v(xcore.xcmfb_sense)=0.9 v(xcore.xcmfb_tail)=2.0 v(xcore.xcmfb_dump)=0.9
 
 .option method=gear reltol=1e-4
 .control

@@ -1,5 +1,6 @@
 EPIQR supply rejection, differential and common mode, at 1 kHz, f90 and 1 MHz for Vd = 40, 126.5 and 400 mV
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm dc 0 ac 0.5
 vsrcn srcn incm dc 0 ac 0.5 180

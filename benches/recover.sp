@@ -6,6 +6,7 @@ EPIQR released from power-down with Vd = 0, then Vd set to 126.5 mV, 1 Vpp at 20
 * mark source stands in for pd in tran.dat, so that benches/phase.py times
 * the recovery from the step.
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm sin(0 0.25 20k)
 vsrcn srcn incm sin(0 -0.25 20k)

@@ -3,6 +3,7 @@ EPIQR control reversed and then restored, 1 Vpp at 20 kHz
 * feedback positive and latches the OTA. The phase is read after the
 * control is restored at 200 us; pd stands in as the marker of that edge.
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm sin(0 0.25 20k)
 vsrcn srcn incm sin(0 -0.25 20k)

@@ -3,6 +3,7 @@ EPIQR gain against source impedance, Vd = 126.5 mV
 * low frequency falls as 20 log(1 + 2 Rs K Vov). Compare with gs_us of the
 * quad bench.
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm dc 0 ac 0.5
 vsrcn srcn incm dc 0 ac 0.5 180

@@ -43,9 +43,12 @@ idmn 0 gaten dc 0 ac 0 180
 vcmi cmfb_gate cmfb dc 0 ac 0
 icmi 0 cmfb_gate dc 0 ac 0
 
-* the shared nodesets, and the break nodes
+* The shared nodesets, and the summing and CMFB nodes on one side of each
+* break only: nodesets on both ends of a 0 V injection source held the first
+* Newton pass against the source, and at ss, 3.0 V, -20 C the operating point
+* then fell back to ngspice's transient solution.
 .include benches/nodeset.inc
-.nodeset v(sump)=0.9 v(sumn)=0.9 v(gatep)=0.9 v(gaten)=0.9 v(cmfb)=0.9 v(cmfb_gate)=0.9
+.nodeset v(sump)=0.9 v(sumn)=0.9 v(cmfb)=0.9
 
 .option method=gear
 .control

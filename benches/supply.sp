@@ -1,5 +1,6 @@
 EPIQR analog supply current in power-down and active, comparators off
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm 0
 vsrcn srcn incm 0

@@ -1,5 +1,6 @@
 EPIQR test mode, comparators and XOR at 40 kHz
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 * Vd = 126.5 mV puts f90 near 20 kHz, so the phase at 40 kHz is near -127
 * degrees. A phase away from 90 keeps a dead output from passing.

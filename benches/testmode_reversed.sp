@@ -1,5 +1,6 @@
 EPIQR test mode with VCTRL reversed, comparators and XOR at 40 kHz
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 * Same drive as the testmode bench, with Vd = -126.5 mV throughout. The
 * figures are those the phase meter acts on, read over the last four input

@@ -1,14 +1,10 @@
 EPIQR distortion, 1 Vpp differential at f90, Vd = 40 and 400 mV
 .include benches/fixture.inc
-.include benches/nodeset_extracted.inc
+.include benches/nodeset.inc
 
 .param ftone=20k
 
-* The driver's common mode is the vcm pin, as in every bench. The OTA's
-* nodesets of nodeset.inc are plain numbers for 3.3 V and sit 0.3 V off at the
-* 3.0 V and 3.6 V corners: Newton fails from them, and at ss_cold and ss_hot
-* with Vd = 400 mV the transient fallback fails too. The supply-relative lines
-* of nodeset_extracted.inc replace them.
+* The driver's common mode is the vcm pin, as in every bench.
 vsrcp srcp incm dc 0 ac 0.5 sin(0 0.25 {ftone})
 vsrcn srcn incm dc 0 ac 0.5 180 sin(0 -0.25 {ftone})
 vpd pd 0 0

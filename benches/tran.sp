@@ -1,5 +1,6 @@
 EPIQR whole circuit, 1 Vpp at 20 kHz, power-down released during the tone
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 .param ftone=20k
 .param trelease=50u

@@ -1,5 +1,6 @@
 EPIQR vcm pin: output resistance, and the pin and output common mode with 100 nA drawn
 .include benches/fixture.inc
+.include benches/nodeset.inc
 
 vsrcp srcp incm dc 0 ac 0
 vsrcn srcn incm dc 0 ac 0
