@@ -8,16 +8,19 @@ vcmp_en cmp_en 0 0
 
 * The deck reads devices under their schematic names, so it runs on the
 * schematic only (--schematic), with the nodesets of benches/nodeset.inc under
-* the schematic names; those that hang from vdda follow the supply.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(vcm)=0.9 v(xdut.xbias.vgn)=0.9
+* the schematic names.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(vcm)=0.9
 .nodeset v(xdut.ib_ota)={vdd-0.83} v(xdut.ib_cmfb)={vdd-0.95}
-.nodeset v(xdut.xbias.vpg)={vdd-1.22} v(xdut.xbias.nr)=0.13 v(xdut.xbias.x)=0 v(xdut.xbias.xw)=1.35
+.nodeset v(xdut.xbias.vpg)={vdd-1.22} v(xdut.xbias.nr)=0.13 v(xdut.xbias.x)=0
 .nodeset v(xdut.xcore.xota.tail)=1.53 v(xdut.xcore.xota.foldp)=0.43 v(xdut.xcore.xota.foldn)=0.43
 .nodeset v(xdut.xcore.xota.o1p)={vdd-0.82} v(xdut.xcore.xota.o1n)={vdd-0.82}
 .nodeset v(xdut.xcore.xota.midp)={vdd-0.82} v(xdut.xcore.xota.midn)={vdd-0.82}
 .nodeset v(xdut.xcore.xota.loadp)={vdd-0.31} v(xdut.xcore.xota.loadn)={vdd-0.31}
 .nodeset v(xdut.xcore.xota.pcas)={vdd-1.15} v(xdut.xcore.xota.nbias)=0.88 v(xdut.xcore.xota.ncas)=1.18
 .nodeset v(xdut.xcore.xcmfb.sense)=0.9 v(xdut.xcore.xcmfb.tail)=2.0 v(xdut.xcore.xcmfb.dump)=0.9
+.nodeset v(xdut.xcore.xota.pdb)={vdd} v(xdut.xcore.xcmfb.pdb)={vdd} v(xdut.xbias.pd_b)={vdd}
+.nodeset v(xdut.xbias.cmp_en_b)={vdd} v(xdut.xbias.on_mid)={vdd} v(xdut.cmp_on)=0 v(xdut.xbias.vgc)=0
+.nodeset v(xdut.xcmp_in.en_b)={vdd} v(xdut.xcmp_out.en_b)={vdd}
 
 * The margin is vds - vdsat from the PSP operating point (magnitudes for
 * PMOS too). It is read with the input balanced and at the differential

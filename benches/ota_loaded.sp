@@ -33,8 +33,9 @@ vtn gaten sumn dc 0 ac 0.5 180
 * is only 1/110 and Newton otherwise leaves its basin and falls back to a
 * transient operating point, which the all-pass time constant leaves unsettled.
 * The inner nodes are named as extracted: the deck runs on the drawn core.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9
-.nodeset v(gatep)=0.9 v(gaten)=0.9 v(cmfb)=0.9
+* The gates get none, as a nodeset on both ends of the series source fights
+* it (as in the stab deck).
+.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(cmfb)=0.9
 .nodeset v(xcore.xota_foldp)=0.43 v(xcore.xota_foldn)=0.43 v(xcore.xota_tail)=1.53
 .nodeset v(xcore.xota_o1p)={vdd-0.82} v(xcore.xota_o1n)={vdd-0.82}
 .nodeset v(xcore.xota_midp)={vdd-0.82} v(xcore.xota_midn)={vdd-0.82}

@@ -32,9 +32,12 @@ xmn_rep vcm vcm vssa vssa sg13_hv_nmos w=2.2u l=4u ng=1 $ copy of xmn_ref, Vgs 0
 * is long, with its gate grounded and a pd switch at its drain: its channel
 * stays formed in power-down and it acts at once on release. At L = 500 um
 * its few nanoamperes at ss, 3.0 V, -20 C left x and xw to leakage and the
-* operating point failed, so L is 200 um.
+* operating point failed, so L is 200 um. The switch is an NMOS pass on pd_b,
+* which passes the low x with no threshold drop. A PMOS switch on pd held xw
+* at its own threshold (1.36 to 1.53 V over the corners), a node on which no
+* fixed start suited every corner, and operating points fell back.
 xmp_weak xw vssa vdda vdda sg13_hv_pmos w=0.3u l=200u ng=1 $ about 150 nA
-xmp_wsw x pd xw vdda sg13_hv_pmos w=0.3u l=0.5u ng=1
+xmn_wsw x pd_b xw vssa sg13_hv_nmos w=0.3u l=0.5u ng=1 $ smallest device, only 150 nA
 xmn_sense x vgn vssa vssa sg13_hv_nmos w=1u l=1u ng=1 $ far stronger than the pull-up at vgn = 0.9 V
 xmn_kick vpg x vgn vssa sg13_hv_nmos w=0.5u l=1u ng=1
 

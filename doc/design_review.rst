@@ -497,3 +497,33 @@ The gain_flat rise
 ------------------
 
 The commit that added the vcm pin placed three devices (the replica's two and a power-down switch) in the middle of cells/bias.sp. signoff draws mismatch per device in netlist order, so every bias device after them received another draw in each sample. In sample 25 at tt the new draws put the output common mode 30.7 mV above the input common mode instead of 21.0 mV, and at Vd = 40 mV the gain moves by about 0.06 dB per 10 mV of that difference (finding 23). The pin itself, run with the old draws, raises the worst sample by 0.011 dB only (0.533 to 0.544 dB). The rise is therefore mostly a different draw for the same design and not a change in the design.
+
+Operating points on the drawn blocks
+====================================
+
+With the bias block (with the enable glue) and the comparators drawn, every transistor of the IP is simulated from its extracted layout, and the phase XOR from the kit's own layout of sg13g2_xor2_1, extracted by signoff. The sign-off had printed "converged only by ngspice's transient fallback" for the core's ac bench at ss_cold and for the IP's ac (every input common mode), stab (tt, ss_cold, ff_cold) and tran benches at ss_cold, and for the model bench at ss_cold. The runs below are ``signoff sim CONFIG BENCH --corner CORNER`` on 2026-12-24, on the drawn blocks as extracted, and a count of the run logs that hold "Transient op started". The separating runs are the ss_cold deck of the ac bench at Vd = 40 mV, cut to its operating point and run by hand with one part changed at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 20 20 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 34
+     - benches/nodeset.inc named the core's inner nodes under the schematic and the extracted names, both as plain numbers for 3.3 V, since a {} expression on a missing node is a syntax error in ngspice. At 3.0 V they sat 0.3 V off on the OTA's output-stage, load and cascode nodes. With the bias block and comparators extracted as well, the ac bench at ss_cold fell back in all 34 of its runs and failed outright in samples 7 and 28, so gain_flat was not measured.
+     - high
+     - benches/nodeset.inc names the extracted nodes only, with the nodes that hang from vdda relative to the supply, and every deck on the drawn blocks includes it. The core's own decks (core_ac, core_check, ota_loaded, core_real.inc) name the extracted nodes the same way; the crossing, review and datasheet configurations run on the drawn blocks. headroom reads devices by schematic name and keeps its own nodesets under those names, run with --schematic.
+     - ``ac``, ``tran``, ``thd``, ``supply``, ``bias`` and ``stab`` of ``signoff/epiqr.toml`` at tt, ss_hot, ss_cold and ff_cold, ``testmode`` at tt, ``model`` at tt and ss_cold, ``ac`` of ``signoff/core.toml`` at the four corners.
+     - No run log holds a transient operating point in any of those runs, over every sample and input common mode. The ac bench at ss_cold takes 18 s on 7 threads in place of 5 min 20 s on 4.
+   * - 35
+     - The stab deck put nodesets on both ends of the 0 V injection sources (summing node and OTA gate, CMFB output and CMFB sink gate). The first Newton pass then held both ends against the source, and the first operating point fell back at ss_cold.
+     - medium
+     - Nodesets on the summing and CMFB side only. Either side alone converges (by hand, ss_cold).
+     - ``stab`` at the four corners.
+     - Direct convergence at every corner; phase margins unchanged (83.7 and 76.9 deg at ss_cold, Vd = 40 mV).
+
+The nodesets are needed, and not only harmless. Without any, the extracted IP at ss_cold fails Newton from ngspice's zero start, then gmin and source stepping, and only the transient fallback finds the point. The separating runs locate two sources. Under gmin stepping the whole IP converges when the references of the core are ideal 2.5 uA sources, or when the gates of the bias block's two core sinks sit on an ideal 0.933 V source, and fails with the bias block's own vgn: the core follows the beta multiplier as it turns on during the stepping. A DC sweep of vdda from 0.5 to 3.0 V and back shows a second state of the OTA between 1.4 and 1.85 V, in which the outputs sit near vdda and lift the summing nodes through the feedback quad until the PMOS input pair is cut off; the fold sinks then hold o1 low and the outputs high. Source stepping ramps every source through that range and fails there. Neither sweep finds the state above 1.85 V, and a supply rising slowly through that range leaves it at 1.85 V at ss_cold, well below the 3.0 V floor of the supply; a fast ramp was not run. A pair of 0.3/1 um NMOS clamps from vdda to o1p and o1n with their gates on the OTA's tail was tried on the extracted netlist and drawn: it let Newton converge with no nodeset at all at Vd = 40 mV, but not at 126.5 and 400 mV, and the state stayed between 1.4 and 1.8 V, so it was not kept. An integrator's chip-level run needs the same starting values; the datasheet lists them (Operating point in a chip-level run).

@@ -25,9 +25,9 @@ N_GAP = 4.0
 
 # track heights of each row, bottom up; nets that share a height never overlap along it
 N_CHANNEL = [["cmp_en_b", "cmp_on", "pd_b", "x", "vgc", "ib_cmp1", "ib_ota", "ib_cmfb", "ib_cmp2"],
-             ["vcm", "nr"], ["vgn"], ["vpg"]]
-N_GATES = [["cmp_en", "vcm"], ["cmp_en_b"], ["pd", "vgc"], ["x", "vgn"]]
-P_CHANNEL = [["cmp_en_b", "cmp_on", "on_mid", "pd_b", "xw", "x"], ["vcm"], ["vgn"], ["vpg"]]
+             ["vcm", "nr"], ["vgn"], ["vpg"], ["xw"]]
+N_GATES = [["cmp_en", "vcm"], ["cmp_en_b"], ["pd", "vgc"], ["x", "vgn"], ["pd_b"]]
+P_CHANNEL = [["cmp_en_b", "cmp_on", "on_mid", "pd_b"], ["vcm"], ["vgn"], ["vpg"]]
 P_GATES = [["cmp_en", "pd", "vpg"], ["cmp_en_b", "pd_b"]]
 
 
@@ -102,6 +102,7 @@ def nmos_row():
         named("ona", nmos(0.3, 0.45, "cmp_en_b", "vssa", "cmp_on")),
         named("onb", nmos(0.3, 0.45, "pd", "vssa", "cmp_on").mirrored()),
         named("pdinv", nmos(0.3, 0.5, "pd", "vssa", "pd_b")),
+        named("wsw", nmos(0.3, 0.5, "pd_b", "xw", "x")),
         named("pdvcm", nmos(1, 0.5, "pd", "vssa", "vcm")),
         named("pdx", nmos(1, 0.5, "pd", "vssa", "x")),
         named("kick", nmos(0.5, 1, "x", "vgn", "vpg")),
@@ -143,7 +144,6 @@ def pmos_row():
         named("ona", pmos(1.2, 0.45, "cmp_en_b", "on_mid", "cmp_on").mirrored()),
         named("onb", pmos(1.2, 0.45, "pd", "vdda", "on_mid").mirrored()),
         named("pdinv", pmos(0.6, 0.5, "pd", "vdda", "pd_b")),
-        named("wsw", pmos(0.3, 0.5, "pd", "xw", "x")),
         named("pdvpg", pmos(1, 0.5, "pd_b", "vdda", "vpg")),
     ]
 
@@ -210,7 +210,7 @@ def draw_bias(layout):
     p_row = Array(canvas, n_row.top + ROW_SPACE + ota.WELL, width(p_devices) / 2, "vdda", P_CHANNEL, P_GATES,
                   p_devices)
 
-    # xmp_weak alone on top, its drain at the left end next to xmp_wsw
+    # xmp_weak alone on top, its drain at the left end
     weak = named("weak", pmos(0.3, 200, "vssa", "vdda", "xw").mirrored())
     w_row = Array(canvas, p_row.top + ROW_SPACE, weak.width / 2, "vdda", [["xw"]], [["vssa"]], [weak])
 
@@ -236,8 +236,8 @@ def draw_bias(layout):
         ("cmp_on", p_row.strip("ona", 0), rows, True),
         ("pd", n_row.gate("onb"), rows, True),
         ("pd_b", n_row.strip("pdinv", 1), rows, False),
-        ("xw", p_row.strip("wsw", 0), [p_row, w_row], False),
-        ("x", p_row.strip("wsw", 1), rows, False),
+        ("xw", n_row.strip("wsw", 0), [n_row, w_row], False),
+        ("x", n_row.strip("wsw", 1), [n_row], False),
         ("vgc", n_row.strip("off", 1), [n_row], False),
         ("vcm", n_row.strip("rep", 1), rows, True),
         ("ib_cmp1", n_row.strip("cmp1", 1), [n_row], True),

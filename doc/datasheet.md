@@ -80,6 +80,22 @@ The phase at f90 moves with the control error as below (tt). The other corners a
 
 Noise on Vd below f90 reaches the phase by the same slope, so for 0.1 degree rms at the low end the control noise must stay under 0.05 mV rms. These figures are from `signoff sim benches/datasheet.toml offset --corner tt --samples 30 -j 3`, and from `signoff sim benches/datasheet.toml recover` and `control` at tt, ss_hot, ss_cold and ff_cold, run 2026-12-24 on the extracted core with the bias block and comparators as schematic.
 
+## Operating point in a chip-level run
+
+From ngspice's zero start, Newton does not reach the IP's operating point at ss, 3.0 V, -20 C, and gmin and source stepping fail too: the core follows the beta multiplier as it turns on during gmin stepping, and source stepping passes a second state of the OTA below 1.85 V of supply (design review, Operating points on the drawn blocks). ngspice then falls back to its transient operating point, which a chip-level run would meet as well. The benches start from the nodesets of benches/nodeset.inc and converge directly at every corner and mismatch sample. An integrator should give the same starting values, under the names of the netlist in use (the extracted core names xota.n as xota_n):
+
+| Node | Start |
+|---|---|
+| outp, outn, vcm, bias vgn, summing nodes, cmfb, CMFB sense and dump | 0.9 V |
+| ib_ota, ib_cmfb | vdda - 0.83 V, vdda - 0.95 V |
+| bias vpg, nr, x, xw | vdda - 1.22 V, 0.13 V, 0 V, 1.35 V |
+| OTA tail, fold nodes, nbias, ncas | 1.53 V, 0.43 V, 0.88 V, 1.18 V |
+| OTA o1p, o1n, midp, midn | vdda - 0.82 V |
+| OTA loadp, loadn, pcas | vdda - 0.31 V, vdda - 1.15 V |
+| CMFB tail | 2.0 V |
+
+Values that follow vdda matter: the same nodes set to their 3.3 V values fail at 3.0 V.
+
 ## Modes
 
 | pd | cmp_en | Mode | State |
@@ -350,3 +366,28 @@ The core is drawn by layout/core.py (`make layout`, build/gds/core.gds) from the
 | vcm, cmfb, ib_cmfb | Metal3 | top edge, over the CMFB |
 
 The OTA gates and the CMFB sink gates are pins of their own, so that a testbench can open the loops there. The level above must join gatep to sump, gaten to sumn and cmfb_gate to cmfb, as cells/epiqr.sp does; a short Metal5 strap over each pair is enough. The summing nodes are high-impedance virtual grounds, so nothing else should run near them.
+
+### Bias block
+
+layout/bias.py draws the bias block with the enable glue (the inverter and the NOR that make cmp_on) into build/gds/bias.gds, 203.7 um by 27.5 um (5597 um2, area from `signoff run signoff/bias.toml`). The NMOS row holds the logic devices and then the matched array of unit devices (2.2/4 um): the four degenerated devices of the beta multiplier sit one and three places either side of xmn_ref, so that their centroid is its own, the four reference sinks pair off about it, the vcm replica faces a dummy, and dummies close both ends. In the PMOS row above it, xmp_ref, xmp_dio and xmp_rep are each drawn as two halves in parallel, in the order rep, ref, dio, dio, ref, rep between two dummies. The 57 kOhm rppd resistor is eight segments of 27.25 um in series, side by side at a 1.85 um pitch, with a dummy segment below and above. The start-up pull-up xmp_weak, 200 um long, has a row of its own on top, and its length sets the block's width. `signoff run signoff/bias.toml` passes DRC and LVS on it and holds the bias start-up row on the extracted block alone; its planted fault (the vpg trunk stopped short, which leaves the PMOS mirror's gates open) fails LVS.
+
+![Drawn bias block](bias_layout.png)
+
+| Pin | Layer | Place |
+|---|---|---|
+| cmp_en, cmp_on, pd | Metal3 | bottom edge, left |
+| vdda, vssa | Metal3 | bottom edge, in the gap of the NMOS row |
+| vcm, ib_cmp1, ib_ota, ib_cmfb, ib_cmp2 | Metal3 | bottom edge, under the matched array |
+
+### Comparator
+
+layout/comparator.py draws one comparator into build/gds/comparator.gds, 34.0 um by 51.0 um (1732 um2, from `signoff run signoff/comparator.toml`); the IP uses two. The rows share one vertical axis: the input pair as ABBA halves in its own well on tail, with dummies at both ends; the diode loads and their copies in ABBA order by gate; the enable switches; the PMOS mirror of the gain stage with the buffer; and the reference diode between its two tail copies, with dummies at both ends. The hv PMOS of the output inverter sits in its own vddd well beside the rows. Twin tracks of inp and inn, and of left and right, are stretched to equal length, so that both sides see the same wire load. `signoff run signoff/comparator.toml` passes DRC and LVS on it and holds the comparator phase row with the two extracted comparators and the kit's XOR, extracted from the kit's own layout of sg13g2_xor2_1; its planted fault (one half of the input pair cut off from inp) fails LVS.
+
+![Drawn comparator](comparator_layout.png)
+
+| Pin | Layer | Place |
+|---|---|---|
+| inp, inn, vssa, out, vddd | Metal3 | bottom edge |
+| en, ib, vdda | Metal3 | top edge |
+
+The blocks are not yet assembled into one top cell. In the sign-off each is extracted on its own, and cells/epiqr.sp joins them with estimated wire loads on cmp_on and vcm. layout/rules.py and the kit's antenna deck (`make rules`, layout/antenna.py) find no LU.b, wide-metal spacing or antenna violation on any of the three blocks.

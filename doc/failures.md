@@ -107,3 +107,19 @@ To keep the comparator's rows short, nets whose Metal2 spans do not overlap shar
 ## Comparator layout: the inverter's gate track reached into the rows
 
 The vddd inverter sits beside the load mirror row, and its stage3 gate track first ran left to a trunk inside the rows, where it touched the mirror row's dummy gate track on vssa (centres 0.4 um apart, so the two 0.4 um tracks met). LVS found stage3 on vssa. The stage3 trunk now runs beside the vddd well, so that the inverter's tracks stay outside the rows.
+
+## Operating points on the drawn blocks: nodesets for 3.3 V at 3.0 V
+
+With the bias block and the comparators extracted as well, `signoff sim signoff/epiqr.toml ac --corner ss_cold` (2026-12-24) fell back to ngspice's transient operating point in all 34 of its runs, and in samples 7 and 28 the transient fallback failed too, so gain_flat was not measured there. The run took 5 min 20 s on 4 threads. The cause was benches/nodeset.inc. It named the core's inner nodes twice, under the schematic names and under the extracted ones, and both sets were plain numbers for 3.3 V, because a {} expression on a node that does not exist is a syntax error in ngspice. At 3.0 V they sat 0.3 V off on the OTA's output-stage, load and cascode nodes (o1 at 2.48 V against 2.12 V, the loads at 2.99 V against 2.74 V), and Newton started outside its basin. Only the control, modulation, thd and offset decks added the supply-relative lines of a second file. The nodesets are needed and not only harmless: without any, the extracted IP fails Newton, gmin stepping and source stepping at ss_cold as well (design review, Operating points on the drawn blocks). Now that every block is drawn, benches/nodeset.inc names the extracted nodes only, with the supply-relative values, and every deck on the drawn blocks includes it. The same ac run converges directly in all 34 runs, in 18 s on 7 threads. The headroom deck, which reads devices under their schematic names, carries its own nodesets under those names and runs with --schematic.
+
+## Stability deck: nodesets on both ends of an injection source
+
+After that repair, `signoff sim signoff/epiqr.toml stab --corner ss_cold` still fell back once, at its first operating point. The deck set nodesets on the summing and CMFB nodes and also on the OTA and CMFB gate nodes, which 0 V injection sources join to them. With both ends of a voltage source held, the first Newton pass fought the source. With the gate-side nodesets dropped (either side alone converges), stab converges directly at tt, ss_hot, ss_cold and ff_cold.
+
+## Start-up pull-up switch held its node at a threshold
+
+The start-up pull-up of the bias block fed x through a PMOS switch gated by pd, so in operation the node xw between the pull-up and the switch sat at the switch's own threshold: 1.36 V at ss, 3.0 V, -20 C and 1.53 V at ss, 3.6 V, -20 C. Its nodeset of 1.35 V then made the ac, tran and stab benches fall back at the crossing ss, 3.6 V, -20 C (`make crossings`, 2026-12-24), and without a nodeset on xw the ac bench fell back in sample 18 at tt and samples 8 and 20 at ff_cold, and the stab bench at ff_cold. The switch is now an NMOS pass gated by pd_b, which passes the low x with no threshold drop, so xw follows x within a millivolt and needs no nodeset. In power-down the pull-up still holds xw at vdda with its channel formed. Those four runs converge directly with the pass device (the decks rerun by hand with the new extracted bias block), and the bias start-up row holds at every corner (`signoff run signoff/bias.toml`, SIGNOFF PASS).
+
+## Nodesets on the beta multiplier and none on the logic nodes
+
+With the pass device in place, the ac bench still fell back in one mismatch sample at ss_cold (sample 4, then sample 11 after the next change, both at Vd = 40 mV). Two things in the nodesets caused it. The beta multiplier's vgn was set to 0.9 V, while it spreads from 0.87 to 0.93 V over the corners, so the first Newton pass held the multiplier's current away from its value; the sample converges directly without that nodeset. And the logic nodes had none, so Newton started the inverted pd lines of the OTA and the CMFB at 0 V, which closes every power-down switch they drive; sample 4 converges directly once they start at their levels. benches/nodeset.inc now sets the logic nodes to their levels and leaves vgn free, and no run of the ac, tran, thd, supply, stab and bias benches at tt, ss_hot, ss_cold and ff_cold, testmode at tt, the model bench at the four corners or `make crossings` falls back (`signoff sim signoff/epiqr.toml BENCH --corner CORNER`, 2026-12-24). The ota_loaded review deck had the stab deck's fault, nodesets on both ends of its series sources, and fell back at tt; it no longer does at any of the four corners.
