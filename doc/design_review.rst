@@ -110,7 +110,7 @@ The first landing met every row on the schematic, but with thin margins where th
 Crossings
 ---------
 
-Each block's shortest bench ran once at the crossings of the specification's ranges, on the schematic, with ``signoff run benches/crossings.toml`` on 2026-12-24 (SIGNOFF PASS, every row of the crossing limits met). The configuration holds the specification's rows and the design targets f90 at most 9.0 kHz at 40 mV and at least 44 kHz at 400 mV.
+Each block's shortest bench ran once at the crossings of the specification's ranges with ``make crossings`` on 2026-12-24: ``signoff run benches/crossings.toml`` on the drawn core, bias block and comparators as extracted (SIGNOFF PASS, every row of the crossing limits met, no operating point by the transient fallback), then the headroom deck at each crossing on the schematic, since it reads devices under their schematic names. The configuration holds the specification's rows and the design targets f90 at most 9.0 kHz at 40 mV and at least 44 kHz at 400 mV. An earlier version of this table, on the schematic before the vcm pin, is replaced.
 
 .. list-table::
    :header-rows: 1
@@ -127,84 +127,84 @@ Each block's shortest bench ran once at the crossings of the specification's ran
      - Current
      - Saturation margin
    * - ss, 3.6 V, -20 C
-     - 6.36 kHz
-     - 79.6 kHz
-     - 0.130 dB
-     - 82.6 deg
-     - 77.4 deg
-     - 1.02 deg
-     - 37.7 us
-     - 0.17 us
-     - 75.3 uA
+     - 6.40 kHz
+     - 79.3 kHz
+     - 0.138 dB
+     - 83.3 deg
+     - 77.0 deg
+     - 1.12 deg
+     - 38.6 us
+     - 0.13 us
+     - 75.1 uA
      - 127 mV
    * - ff, 3.0 V, 85 C
-     - 4.50 kHz
-     - 64.5 kHz
-     - 0.212 dB
-     - 79.2 deg
-     - 75.5 deg
+     - 4.42 kHz
+     - 64.1 kHz
+     - 0.093 dB
+     - 80.5 deg
+     - 74.3 deg
      - 0.40 deg
-     - 37.6 us
-     - 0.12 us
-     - 121.2 uA
-     - 177 mV
+     - 38.1 us
+     - 0.06 us
+     - 121.0 uA
+     - 178 mV
    * - sf, 3.0 V, 85 C
-     - 3.84 kHz
+     - 3.88 kHz
      - 52.4 kHz
-     - 0.217 dB
-     - 81.2 deg
-     - 76.7 deg
-     - 0.51 deg
-     - 37.7 us
-     - 0.12 us
-     - 107.0 uA
+     - 0.140 dB
+     - 82.0 deg
+     - 75.9 deg
+     - 0.57 deg
+     - 38.1 us
+     - 0.07 us
+     - 106.6 uA
      - 177 mV
    * - fs, 3.6 V, -20 C
-     - 7.57 kHz
-     - 99.0 kHz
-     - 0.169 dB
-     - 80.7 deg
-     - 76.1 deg
-     - 0.85 deg
-     - 37.7 us
-     - 0.17 us
-     - 83.4 uA
+     - 7.48 kHz
+     - 98.8 kHz
+     - 0.181 dB
+     - 81.7 deg
+     - 75.3 deg
+     - 0.90 deg
+     - 38.5 us
+     - 0.13 us
+     - 83.6 uA
      - 135 mV
    * - tt MOS, res and cap wcs
-     - 4.88 kHz
-     - 65.7 kHz
-     - 0.201 dB
-     - 82.6 deg
-     - 77.3 deg
-     - 0.66 deg
-     - 37.7 us
-     - 0.17 us
-     - 79.0 uA
+     - 4.81 kHz
+     - 65.4 kHz
+     - 0.158 dB
+     - 83.5 deg
+     - 76.9 deg
+     - 0.67 deg
+     - 38.5 us
+     - 0.12 us
+     - 79.3 uA
      - 139 mV
    * - ss MOS, 3.0 V, 85 C, bcs
-     - 4.30 kHz
-     - 56.8 kHz
-     - 0.630 dB
-     - 77.6 deg
-     - 76.1 deg
-     - 0.58 deg
-     - 37.7 us
-     - 0.08 us
-     - 129.6 uA
-     - 201 mV
+     - 4.44 kHz
+     - 57.0 kHz
+     - 0.257 dB
+     - 78.7 deg
+     - 75.0 deg
+     - 0.71 deg
+     - 38.1 us
+     - 0.15 us
+     - 128.7 uA
+     - 200 mV
    * - ff MOS, 3.6 V, -20 C, wcs
-     - 6.97 kHz
-     - 93.4 kHz
-     - 0.470 dB
-     - 82.7 deg
-     - 76.9 deg
-     - 0.78 deg
-     - 37.7 us
-     - 0.18 us
-     - 70.1 uA
+     - 6.76 kHz
+     - 92.9 kHz
+     - 0.313 dB
+     - 84.0 deg
+     - 76.4 deg
+     - 0.76 deg
+     - 38.6 us
+     - 0.13 us
+     - 71.1 uA
      - 123 mV
 
-No block stopped working at a crossing, and every row of the specification that applies there holds. Two figures follow the beta multiplier and are recorded rather than mended. The active current reaches 129.6 uA with slow MOS at 85 C and bcs resistors and 121.2 uA at ff, 3.0 V, 85 C; the specification's 120 uA binds at typical only, where it is 91 uA. The common-mode reference vcm spans 0.826 V (ff MOS, wcs) to 0.996 V (ss MOS, 85 C, bcs) against the plan's 60 mV, The larger gain deviations at those two crossings (0.63 and 0.47 dB, at Vd = 40 mV) are likely its effect, since the quads' designed offset V0 = epsilon Vov follows their channel voltage and the output common mode then differs from the 0.9 V input common mode; no run has separated the two.
+No block stopped working at a crossing, and every row of the specification that applies there holds. Two figures follow the beta multiplier and are recorded rather than mended. The active current reaches 128.7 uA with slow MOS at 85 C and bcs resistors and 121.0 uA at ff, 3.0 V, 85 C; the specification's 120 uA binds at typical only, where it is 93.8 uA. The common-mode reference vcm spans 0.824 V (ff MOS, -20 C, wcs) to 0.993 V (ss MOS, 85 C, bcs). Since every bench drives its input common mode from the vcm pin, the gain deviation stays at or below 0.313 dB at the crossings (ff MOS, -20 C, wcs), and at or below 0.436 dB with the input 50 mV off vcm.
 
 Model and phase meter
 =====================
@@ -300,7 +300,7 @@ A review of the landed IP read it as an integrator would and found five faults, 
 
 Review benches rerun after the OTA and tuning changes (schematic): ``source`` gives 0.007, 0.073 and 0.707 dB of source loss for 0.1, 1 and 10 kOhm against 0.007, 0.072 and 0.693 dB expected; ``reverse`` settles 55 us after the control is restored at tt with the new reading (39 to 65 us at the corners); ``comparator_check`` gives a delay difference of -0.06 to -0.09 ns; ``testmode_reversed`` latches the OTA at every corner and stops cmp_out_q, so the meter raises no_output (and leading at ss_hot). ``ota_loaded`` and ``core_check`` start from mended nodesets and converge without stepping; over 30 samples at tt the OTA gives 116.45 to 117.28 dB, 12.15 to 12.51 MHz and 0.415 mV offset sigma, and ``headroom`` 152, 165, 125 and 146 mV at tt, ss_hot, ss_cold and ff_cold. The ac sweep's comment on alter without reset was wrong: each operating point takes as many iterations whatever came before it, and the deck only avoids reset because a reset restores the netlist's Vd.
 
-The crossing table above is from before the vcm pin. ``signoff run benches/crossings.toml`` was rerun with the pin (SIGNOFF PASS, before the new wake-up reading); its worst figures are f90 7.50 kHz at 40 mV (fs, 3.6 V, -20 C), 52.5 kHz at 400 mV (sf, 3.0 V, 85 C), phase error 1.06 deg, OTA and CMFB phase margin 77.3 and 75.2 deg, saturation margin 123 mV, and 132.5 uA of current at ss, 85 C, bcs (2.5 uA more for the vcm replica). The stab bench fell back to the transient operating point at one crossing. The table itself was not redrawn.
+The crossing table above was redrawn when every block was drawn (Crossings). Before that, ``signoff run benches/crossings.toml`` was rerun with the pin on the schematic (SIGNOFF PASS, before the new wake-up reading); its worst figures were f90 7.50 kHz at 40 mV (fs, 3.6 V, -20 C), 52.5 kHz at 400 mV (sf, 3.0 V, 85 C), phase error 1.06 deg, OTA and CMFB phase margin 77.3 and 75.2 deg, saturation margin 123 mV, and 132.5 uA of current at ss, 85 C, bcs (2.5 uA more for the vcm replica). The stab bench fell back to the transient operating point at one crossing then.
 
 Distortion of the quads
 =======================
@@ -501,7 +501,7 @@ The commit that added the vcm pin placed three devices (the replica's two and a 
 Operating points on the drawn blocks
 ====================================
 
-With the bias block (with the enable glue) and the comparators drawn, every transistor of the IP is simulated from its extracted layout, and the phase XOR from the kit's own layout of sg13g2_xor2_1, extracted by signoff. The sign-off had printed "converged only by ngspice's transient fallback" for the core's ac bench at ss_cold and for the IP's ac (every input common mode), stab (tt, ss_cold, ff_cold) and tran benches at ss_cold, and for the model bench at ss_cold. The runs below are ``signoff sim CONFIG BENCH --corner CORNER`` on 2026-12-24, on the drawn blocks as extracted, and a count of the run logs that hold "Transient op started". The separating runs are the ss_cold deck of the ac bench at Vd = 40 mV, cut to its operating point and run by hand with one part changed at a time.
+With the bias block (with the enable glue) and the comparators drawn, every transistor of the IP is simulated from its extracted layout, and the phase XOR from the kit's own layout of sg13g2_xor2_1, extracted by signoff. The sign-off had printed "converged only by ngspice's transient fallback" for the core's ac bench at ss_cold and for the IP's ac (every input common mode), stab (tt, ss_cold, ff_cold) and tran benches at ss_cold, and for the model bench at ss_cold. The runs below are ``signoff sim CONFIG BENCH --corner CORNER`` on 2026-12-24, on the drawn blocks as extracted, with a count of the run logs that hold "Transient op started". The separating runs are single decks of those runs, cut to their operating point and run by hand with one part changed at a time.
 
 .. list-table::
    :header-rows: 1
@@ -517,13 +517,25 @@ With the bias block (with the enable glue) and the comparators drawn, every tran
      - benches/nodeset.inc named the core's inner nodes under the schematic and the extracted names, both as plain numbers for 3.3 V, since a {} expression on a missing node is a syntax error in ngspice. At 3.0 V they sat 0.3 V off on the OTA's output-stage, load and cascode nodes. With the bias block and comparators extracted as well, the ac bench at ss_cold fell back in all 34 of its runs and failed outright in samples 7 and 28, so gain_flat was not measured.
      - high
      - benches/nodeset.inc names the extracted nodes only, with the nodes that hang from vdda relative to the supply, and every deck on the drawn blocks includes it. The core's own decks (core_ac, core_check, ota_loaded, core_real.inc) name the extracted nodes the same way; the crossing, review and datasheet configurations run on the drawn blocks. headroom reads devices by schematic name and keeps its own nodesets under those names, run with --schematic.
-     - ``ac``, ``tran``, ``thd``, ``supply``, ``bias`` and ``stab`` of ``signoff/epiqr.toml`` at tt, ss_hot, ss_cold and ff_cold, ``testmode`` at tt, ``model`` at tt and ss_cold, ``ac`` of ``signoff/core.toml`` at the four corners.
-     - No run log holds a transient operating point in any of those runs, over every sample and input common mode. The ac bench at ss_cold takes 18 s on 7 threads in place of 5 min 20 s on 4.
+     - ``ac`` at ss_cold before and after.
+     - 34 of 34 runs by the fallback (5 min 20 s on 4 threads) before; none after (18 s on 7 threads).
    * - 35
-     - The stab deck put nodesets on both ends of the 0 V injection sources (summing node and OTA gate, CMFB output and CMFB sink gate). The first Newton pass then held both ends against the source, and the first operating point fell back at ss_cold.
+     - The stab deck put nodesets on both ends of its 0 V injection sources (summing node and OTA gate, CMFB output and CMFB sink gate), and the ota_loaded review deck on both ends of its series test sources. The first Newton pass then held both ends against the source; stab fell back at ss_cold and ota_loaded at tt.
      - medium
      - Nodesets on the summing and CMFB side only. Either side alone converges (by hand, ss_cold).
-     - ``stab`` at the four corners.
-     - Direct convergence at every corner; phase margins unchanged (83.7 and 76.9 deg at ss_cold, Vd = 40 mV).
+     - ``stab`` and ``ota_loaded`` at the four corners.
+     - Direct convergence at every corner; OTA and CMFB phase margins 82.7 and 76.9 deg at ss_cold.
+   * - 36
+     - The start-up pull-up fed x through a PMOS switch gated by pd, so its node xw sat at the switch's threshold, 1.36 V at ss, 3.0 V, -20 C and 1.53 V at ss, 3.6 V, -20 C. A nodeset of 1.35 V there made ac, tran and stab fall back at the crossing ss, 3.6 V, -20 C; without it, ac fell back in sample 18 at tt and samples 8 and 20 at ff_cold, and stab at ff_cold.
+     - medium
+     - The switch is an NMOS pass gated by pd_b, so xw follows x within a millivolt and has no nodeset. In power-down the pull-up still holds xw at vdda with its channel formed.
+     - Those decks by hand with the new extracted bias block; ``signoff run signoff/bias.toml``; ``bias`` at the four corners and the crossings.
+     - All converge directly. Bias start-up at most 0.15 us over the corners and crossings; SIGNOFF PASS for the bias block alone, with its planted fault caught.
+   * - 37
+     - The nodesets held the beta multiplier's vgn at 0.9 V, while it spreads from 0.87 to 0.93 V over the corners, and gave the logic nodes none, so the inverted pd lines of the OTA and the CMFB started at 0 V with every power-down switch they drive closed. The ac bench fell back in one sample at ss_cold (sample 4; sample 11 after the start-up change).
+     - medium
+     - The logic nodes start at their levels with pd and cmp_en low, and vgn has no nodeset.
+     - ``ac``, ``tran``, ``thd``, ``supply``, ``stab`` and ``bias`` at the four corners, ``testmode`` at tt, ``model`` at the four corners, ``make crossings``, and every review and datasheet deck at tt.
+     - No run log holds a transient operating point, over every sample and input common mode.
 
-The nodesets are needed, and not only harmless. Without any, the extracted IP at ss_cold fails Newton from ngspice's zero start, then gmin and source stepping, and only the transient fallback finds the point. The separating runs locate two sources. Under gmin stepping the whole IP converges when the references of the core are ideal 2.5 uA sources, or when the gates of the bias block's two core sinks sit on an ideal 0.933 V source, and fails with the bias block's own vgn: the core follows the beta multiplier as it turns on during the stepping. A DC sweep of vdda from 0.5 to 3.0 V and back shows a second state of the OTA between 1.4 and 1.85 V, in which the outputs sit near vdda and lift the summing nodes through the feedback quad until the PMOS input pair is cut off; the fold sinks then hold o1 low and the outputs high. Source stepping ramps every source through that range and fails there. Neither sweep finds the state above 1.85 V, and a supply rising slowly through that range leaves it at 1.85 V at ss_cold, well below the 3.0 V floor of the supply; a fast ramp was not run. A pair of 0.3/1 um NMOS clamps from vdda to o1p and o1n with their gates on the OTA's tail was tried on the extracted netlist and drawn: it let Newton converge with no nodeset at all at Vd = 40 mV, but not at 126.5 and 400 mV, and the state stayed between 1.4 and 1.8 V, so it was not kept. An integrator's chip-level run needs the same starting values; the datasheet lists them (Operating point in a chip-level run).
+The nodesets are needed, and not only harmless. Without any, the extracted IP at ss_cold fails Newton from ngspice's zero start, then gmin and source stepping, and only the transient fallback finds the point. The separating runs locate two sources. Under gmin stepping the whole IP converges when the core's references are ideal 2.5 uA sources, or when the gates of the bias block's two core sinks sit on an ideal 0.933 V source, and fails with the bias block's own vgn: the core follows the beta multiplier as it turns on during the stepping. A DC sweep of vdda from 0.5 to 3.0 V and back shows a second state of the OTA between 1.4 and 1.85 V, in which the outputs sit near vdda and lift the summing nodes through the feedback quad until the PMOS input pair is cut off; the fold sinks then hold o1 low and the outputs high. Source stepping ramps every source through that range and fails there. Neither sweep finds the state above 1.85 V, and a supply rising slowly through that range leaves it at 1.85 V at ss_cold, well below the 3.0 V floor of the supply; a fast ramp was not run. Three changes were tried on the extracted netlist and not kept: a pair of 0.3/1 um NMOS clamps from vdda to o1p and o1n with their gates on the OTA's tail (also drawn; Newton then converged with no nodeset at Vd = 40 mV but not at 126.5 and 400 mV, and the low-supply state stayed), a PMOS from the tail to each fold node with its gate on pcas (the state above 1.4 V went, but the operating point still fell back), and ngspice options (gmin and source step counts, gmin factor, KLU, noopiter, itl1), each of which mended some runs and broke others. Which run falls back also moved with the order of the nodesets in the deck, which changes the solver's node order, so the margin is small; the fixes above remove the nodesets that fought the circuit rather than tune values. An integrator's chip-level run needs the same starting values; the datasheet lists them (Operating point in a chip-level run).

@@ -82,19 +82,21 @@ Noise on Vd below f90 reaches the phase by the same slope, so for 0.1 degree rms
 
 ## Operating point in a chip-level run
 
-From ngspice's zero start, Newton does not reach the IP's operating point at ss, 3.0 V, -20 C, and gmin and source stepping fail too: the core follows the beta multiplier as it turns on during gmin stepping, and source stepping passes a second state of the OTA below 1.85 V of supply (design review, Operating points on the drawn blocks). ngspice then falls back to its transient operating point, which a chip-level run would meet as well. The benches start from the nodesets of benches/nodeset.inc and converge directly at every corner and mismatch sample. An integrator should give the same starting values, under the names of the netlist in use (the extracted core names xota.n as xota_n):
+From ngspice's zero start, Newton does not reach the IP's operating point at ss, 3.0 V, -20 C, and gmin and source stepping fail too: the core follows the beta multiplier as it turns on during gmin stepping, and source stepping passes a second state of the OTA below 1.85 V of supply (design review, Operating points on the drawn blocks). ngspice then falls back to its transient operating point, which a chip-level run would meet as well. The benches start from the nodesets of benches/nodeset.inc and converge directly at every corner, mismatch sample and crossing. An integrator should give the same starting values, under the names of the netlist in use (the extracted core names xota.n as xota_n):
 
 | Node | Start |
 |---|---|
-| outp, outn, vcm, bias vgn, summing nodes, cmfb, CMFB sense and dump | 0.9 V |
+| outp, outn, vcm, summing nodes, cmfb, CMFB sense and dump | 0.9 V |
 | ib_ota, ib_cmfb | vdda - 0.83 V, vdda - 0.95 V |
-| bias vpg, nr, x, xw | vdda - 1.22 V, 0.13 V, 0 V, 1.35 V |
+| bias vpg, nr, x | vdda - 1.22 V, 0.13 V, 0 V |
 | OTA tail, fold nodes, nbias, ncas | 1.53 V, 0.43 V, 0.88 V, 1.18 V |
 | OTA o1p, o1n, midp, midn | vdda - 0.82 V |
 | OTA loadp, loadn, pcas | vdda - 0.31 V, vdda - 1.15 V |
 | CMFB tail | 2.0 V |
+| inverted pd lines (OTA and CMFB pdb, bias pd_b), bias cmp_en_b and on_mid, comparator en_b | vdda |
+| cmp_on, bias vgc | 0 V |
 
-Values that follow vdda matter: the same nodes set to their 3.3 V values fail at 3.0 V.
+Values that follow vdda matter: the same nodes set to their 3.3 V values fail at 3.0 V. The beta multiplier's vgn is best left without a start, since it moves by 60 mV over the corners, and no nodeset should sit on both ends of a voltage source.
 
 ## Modes
 
