@@ -326,7 +326,7 @@ A review after the vcm pin found the THD stretch unexplained and four repairs to
    * - 30
      - The thd deck kept a fixed 0.9 V driver, because with the driver on vcm its operating point failed at ss_hot and ss_cold with Vd = 400 mV.
      - medium
-     - The cause was the OTA's nodesets in benches/nodeset.inc, plain values for 3.3 V that sit 0.3 V off at 3.0 V. The deck now includes the supply-relative lines of benches/nodeset_extracted.inc like the other extracted decks, and drives from the vcm pin.
+     - The cause was the OTA's nodesets in benches/nodeset.inc, plain values for 3.3 V that sit 0.3 V off at 3.0 V. The deck now includes the supply-relative lines of benches/nodeset_extracted.inc like the other extracted decks (since merged into benches/nodeset.inc), and drives from the vcm pin.
      - ``thd`` at every corner.
      - Converges directly at all four corners, with no transient-fallback note. Without any nodeset the operating point at 400 mV still fails, so the lines are needed.
    * - 31

@@ -40,34 +40,36 @@ make test
 
 The first command installs the Python packages (requirements.txt) and runs the main job: an AC sweep of the whole schematic at tt over the VCTRL range, plotted to doc/sweep.png. The second runs the tests of the project's own measurement scripts.
 
-The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the core to build/gds/core.gds, which both sign-off configurations read, and `signoff run signoff/core.toml` checks DRC, LVS, the layout fault and the core-alone row on it. `make flow` takes the phase meter through the OpenROAD flow into build/flow, in about 3 minutes on 2 threads, and prints its violations and slack (the bench `flow` does the same in its own run folder). `make flow-png` redraws doc/phase_meter_layout.png from that run. The flow's KLayout DRC also runs the kit's global and windowed density rules, which a block without fill can't meet. Those items are listed in the output but not counted as violations, because density is checked on the whole chip after fill. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
+The project needs these tools, which come with the machine image and not from a package registry: ngspice 45 with OSDI, KLayout 0.30, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, and `signoff`, the sign-off command. `signoff run signoff/epiqr.toml` (or `make signoff`) runs every bench at the four corners and the fixed-seed mismatch set, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. `make layout` draws the three blocks of the IP, the core, the bias block (with the enable glue) and the comparator, to build/gds/, and every sign-off configuration reads them. `signoff run signoff/core.toml`, `signoff/bias.toml` and `signoff/comparator.toml` check DRC, LVS, the layout fault and the block-alone row of each, and `make rules` runs our own LU.b and wide-metal spacing measurement (layout/rules.py) and the kit's antenna deck (layout/antenna.py) on all three, since signoff checks no antennas. The kit's XOR cell sg13g2_xor2_1, which the comparator benches use for the phase, is simulated from the kit's own layout, extracted by signoff like the drawn blocks. `make flow` takes the phase meter through the OpenROAD flow into build/flow, in about 3 minutes on 2 threads, and prints its violations and slack (the bench `flow` does the same in its own run folder). `make flow-png` redraws doc/phase_meter_layout.png from that run. The flow's KLayout DRC also runs the kit's global and windowed density rules, which a block without fill can't meet. Those items are listed in the output but not counted as violations, because density is checked on the whole chip after fill. One bench at one corner runs with `make tran CORNER=ss_hot`; design-review runs outside CI are in benches/review.toml.
 
 ## Results
 
-From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/core.toml` (SIGNOFF PASS) on 2026-12-24, from their spec/table.md. The view says what was simulated. "Extracted core" is the core extracted from its layout, with the bias block and the comparators still schematic (signoff's table calls these rows "met on the schematic" because those two blocks are not drawn). "Schematic" is a block as schematic with estimated wire loads, "model" the real-number model in Icarus, "RTL" the phase meter in Icarus and "routed block" the phase meter after the OpenROAD flow.
+From `signoff run` of signoff/epiqr.toml, core.toml, bias.toml and comparator.toml, each SIGNOFF PASS, in `.ci/run` on a clean clone on 2026-12-25, from their spec/table.md. The view says what was simulated. "Extracted IP" is the core, the bias block (with the enable glue) and the two comparators, each extracted from its layout, with the kit's XOR extracted from the kit's layout and estimated wire loads between the blocks; no transistor of the IP is simulated from its schematic. "Model" is the real-number model in Icarus, "RTL" the phase meter in Icarus and "routed block" the phase meter after the OpenROAD flow. No operating point of these runs converged by ngspice's transient fallback.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| f90 at VCTRL = 40 mV | at most 10 kHz | 8.62 kHz | ff_cold | extracted core |
-| f90 at VCTRL = 400 mV | at least 40 kHz | 46.02 kHz | ss_hot | extracted core |
-| f90 at VCTRL = 400 mV, core alone | at least 40 kHz | 45.74 kHz | ss_hot | extracted core |
-| gain deviation, 0.1 to 10 f90, 30 mismatch samples | at most 1 dB | 0.601 dB | tt sample 25 | extracted core |
-| gain deviation at VCTRL = 40 mV, input common mode at vcm +-50 mV (own row) | at most 1 dB | 0.359 dB | ss_hot | extracted core |
-| output common mode against the vcm pin (own row) | at most 20 mV | 7.17 mV | ss_cold | extracted core |
-| THD at f90, VCTRL = 40 mV | at most -40 dBc | -50.09 dBc | ss_cold | extracted core |
-| THD at f90, VCTRL = 400 mV | at most -40 dBc | -51.78 dBc | ss_cold | extracted core |
-| THD stretch (both ends) | at most -55 dBc | -50.09 dBc (missed) | ss_cold | extracted core |
-| phase error at 20 kHz, typical | at most 2 deg | 0.71 deg | tt | extracted core |
-| phase error at 20 kHz, every corner | at most 2 deg | 1.10 deg | ss_cold | extracted core |
-| wake-up | at most 100 us | 38.6 us | ss_cold | extracted core |
-| active supply current | at most 120 uA | 93.8 uA | tt | extracted core |
-| power-down current at 85 C (stretch) | at most 20 nA | 1.86 nA | ff_cold | extracted core |
-| OTA loop phase margin | at least 55 deg | 81.0 deg | ff_cold | extracted core |
-| CMFB loop phase margin | at least 55 deg | 73.5 deg | ff_cold | extracted core |
-| bias start-up | at most 20 us | 0.13 us | ss_cold | schematic (bias block) |
-| comparator and XOR phase at 40 kHz | at most 3 deg | 0.00 deg | tt | extracted core |
-| core DRC and LVS | clean, match | clean, match | | layout |
-| model against transistors on f90, VCTRL = 40, 126.5 and 400 mV | at most 4 % | 0.36 % | ss_cold | model against extracted core |
+| f90 at VCTRL = 40 mV | at most 10 kHz | 8.61 kHz | ff_cold | extracted IP |
+| f90 at VCTRL = 400 mV | at least 40 kHz | 45.99 kHz | ss_hot | extracted IP |
+| f90 at VCTRL = 400 mV, core alone | at least 40 kHz | 45.74 kHz | ss_hot | extracted core, ideal references |
+| gain deviation, 0.1 to 10 f90, 30 mismatch samples | at most 1 dB | 0.531 dB | tt sample 25 | extracted IP |
+| gain deviation at VCTRL = 40 mV, input common mode at vcm +-50 mV (own row) | at most 1 dB | 0.361 dB | ss_hot | extracted IP |
+| output common mode against the vcm pin (own row) | at most 20 mV | 7.20 mV | ss_cold | extracted IP |
+| THD at f90, VCTRL = 40 mV | at most -40 dBc | -50.12 dBc | ss_cold | extracted IP |
+| THD at f90, VCTRL = 400 mV | at most -40 dBc | -51.81 dBc | ss_cold | extracted IP |
+| THD stretch (both ends) | at most -55 dBc | -50.12 dBc (missed) | ss_cold | extracted IP |
+| phase error at 20 kHz, typical | at most 2 deg | 0.70 deg | tt | extracted IP |
+| phase error at 20 kHz, every corner | at most 2 deg | 1.15 deg | ss_cold | extracted IP |
+| wake-up | at most 100 us | 38.6 us | ss_cold | extracted IP |
+| active supply current | at most 120 uA | 92.5 uA | tt | extracted IP |
+| power-down current at 85 C (stretch) | at most 20 nA | 1.70 nA | ff_cold | extracted IP |
+| OTA loop phase margin | at least 55 deg | 80.8 deg | ff_cold | extracted IP |
+| CMFB loop phase margin | at least 55 deg | 73.5 deg | ff_cold | extracted IP |
+| bias start-up | at most 20 us | 0.11 us | ff_cold | extracted IP |
+| bias start-up, bias block alone | at most 20 us | 0.11 us | ff_cold | extracted bias block |
+| comparator and XOR phase at 40 kHz | at most 3 deg | 0.002 deg | tt | extracted IP |
+| comparator and XOR phase at 40 kHz, from ideal tones | at most 3 deg | 0.001 deg | tt | extracted comparators and XOR |
+| DRC and LVS of the core, bias block and comparator | clean, match | clean, match | | layout |
+| model against transistors on f90, VCTRL = 40, 126.5 and 400 mV | at most 4 % | 0.35 % | ss_cold | model against extracted IP |
 | phase-meter testbench against the model | no failure | 0 failures in 19 cases | | RTL and model |
 | 64-period phase code against the model phase | at most 3 deg | 0.032 deg | | RTL and model |
 | outputs unknown after reset | none | 0 | | RTL |
@@ -75,11 +77,11 @@ From `signoff run signoff/epiqr.toml` (SIGNOFF PASS) and `signoff run signoff/co
 | setup slack, slow Liberty corner, 5 % derate | at least 0 | 4.623 ns | | routed block |
 | hold slack, fast Liberty corner, 5 % derate | at least 0 | 0.095 ns | | routed block |
 
-THD at 1 Vpp on the extracted core, at 40 and 400 mV of control, is -53.54 and -55.41 dBc at tt, -54.75 and -56.40 dBc at ss_hot, -50.09 and -51.78 dBc at ss_cold and -52.62 and -54.70 dBc at ff_cold, so the -55 dBc stretch is met only at 400 mV at tt and ss_hot (`signoff sim signoff/epiqr.toml thd --corner CORNER`, 2026-12-24).
+THD at 1 Vpp on the extracted IP, at 40 and 400 mV of control, is -53.58 and -55.47 dBc at tt, -54.80 and -56.46 dBc at ss_hot, -50.12 and -51.81 dBc at ss_cold and -52.65 and -54.75 dBc at ff_cold, so the -55 dBc stretch is met only at 400 mV at tt and ss_hot (same run).
 
-The three planted faults are caught: the bias start-up opened (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat, 1.71 dB; the model bench, run by hand on a patched copy at tt, reads C2 as 5.29 pF in place of 4.37 pF) and the phase meter's window closing on 63 periods (spec:logic_bench, 18 failures); the core's open quad gate is caught by LVS in signoff/core.toml. signoff/pending lists what is open: the THD stretch, with its source and three recorded attempts (design review record, Distortion of the quads), and the bias block and the comparators, which are not drawn yet. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml, schematic); their table is in doc/design_review.rst.
+The drawn blocks measure 400.7 by 310 um (core, 0.124 mm2), 203.7 by 27.5 um (bias block, 5923 um2) and 34.0 by 51.0 um (one comparator, 1732 um2); their pictures and pin lists are in the datasheet (Layout). The blocks are not yet joined in one top cell. The planted faults are caught: the bias start-up opened in the schematic and the layout (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat) and the phase meter's window closing on 63 periods (spec:logic_bench) in signoff/epiqr.toml, and by LVS the core's open quad gate, the bias block's PMOS mirror gates left open and one half of the comparator's input pair cut off from inp, in the configuration of each block. signoff/pending lists what is open: the THD stretch, with its source and three recorded attempts (design review record, Distortion of the quads). The benches start the operating point from benches/nodeset.inc; the datasheet (Operating point in a chip-level run) gives those starting values for an integrator's own run, and the design review record (Operating points on the drawn blocks) why they are needed. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml on the drawn blocks, then the headroom deck on the schematic, since it reads devices by their schematic names); their table is in doc/design_review.rst.
 
-`.ci/run` on a clean clone, with an empty HOME, took 7 min 24 s on 8 cores on 2026-12-24 (both configurations SIGNOFF PASS, 270 tests passed), against a budget of 20 minutes. The input driver takes its common mode from the vcm pin in every bench. The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
+`.ci/run` on a clean clone, with an empty HOME, took 5 min 48 s on 8 cores on 2026-12-25 (four configurations SIGNOFF PASS, 285 tests passed), against a budget of 30 minutes. The input driver takes its common mode from the vcm pin in every bench. The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
 
 ## Layout of the repository
 
@@ -88,7 +90,7 @@ The three planted faults are caught: the bias start-up opened (spec:bias_startup
 | cells/ | subcircuits: mrc, ota, cmfb, bias, comparator, core, epiqr |
 | rtl/ | the test-mode phase meter |
 | tb/ | every SystemVerilog testbench: the phase meter's against the model, its Icarus reset test, their runner, and the model bench's tone and wake-up testbenches |
-| layout/ | the core's layout script (core.py with one module per group), its picture and our own rule checks |
+| layout/ | the layout scripts of the drawn blocks (core.py with one module per group, bias.py, comparator.py), their picture script, our own rule checks and the antenna-deck runner |
 | benches/ | ngspice decks, the measurement scripts they call, the sweep, the crossing configuration and the model bench |
 | model/ | the real-number model of the shifter and its generated tt parameter file |
 | signoff/ | the sign-off configuration, the locked limits and the open items |

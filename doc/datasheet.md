@@ -1,6 +1,6 @@
 # EPIQR datasheet
 
-EPIQR is a fully balanced first-order all-pass filter whose 90-degree frequency is set by a differential control voltage. It gives a unit-gain copy of its input that lags by exactly 90 degrees at f90, which the control tunes from 10 kHz to 40 kHz at every corner. The shifter core (both quads, the capacitor array, the OTA and the CMFB) is drawn, and the figures of the whole IP below are simulated with the core extracted from that layout, while the bias block and the two comparators are still schematic with estimated wire loads. Each table names its view and its run. The figures of the real-number model, and the transistor figures that it is compared with, are in their own section.
+EPIQR is a fully balanced first-order all-pass filter whose 90-degree frequency is set by a differential control voltage. It gives a unit-gain copy of its input that lags by exactly 90 degrees at f90, which the control tunes from 10 kHz to 40 kHz at every corner. Every block of the IP is drawn: the shifter core (both quads, the capacitor array, the OTA and the CMFB), the bias block with the enable glue, and the comparator. The sign-off simulates all three as extracted from their layouts, with estimated wire loads between them, and the phase XOR from the kit's own layout. Each table names its view and its run; tables made before the bias block and the comparators were drawn say so. The figures of the real-number model, and the transistor figures that it is compared with, are in their own section.
 
 ## Operation
 
@@ -53,7 +53,7 @@ A replica of the bias block's unit branch drives vcm, so a load on the pin moves
 | gain deviation at 40 mV, input at vcm +-100 mV | 0.75 dB | 0.78 dB | 0.46 dB | 0.67 dB | ac, extracted core |
 | output common mode against vcm | 4.2 mV | 2.4 mV | 7.2 mV | 4.7 mV | ac, extracted core |
 
-The input common mode must stay within 50 mV of vcm, where the nominal gain deviation stays under 0.36 dB, and together with the 0.60 dB of the worst mismatch sample at tt within the 1 dB limit. The rows gain_incm and out_cm_err hold this at every corner. The vcm_pin figures are from `signoff sim benches/review.toml vcm_pin`, and the ac figures from `signoff sim signoff/epiqr.toml ac` with `--at incm_offset=...`, run 2026-12-24.
+The input common mode must stay within 50 mV of vcm, where the nominal gain deviation stays under 0.36 dB, and together with the 0.53 dB of the worst mismatch sample at tt (sign-off run of 2026-12-25) within the 1 dB limit. The rows gain_incm and out_cm_err hold this at every corner. The vcm_pin figures are from `signoff sim benches/review.toml vcm_pin`, and the ac figures from `signoff sim signoff/epiqr.toml ac` with `--at incm_offset=...`, run 2026-12-24.
 
 ## Output load
 
@@ -108,24 +108,24 @@ Values that follow vdda matter: the same nodes set to their 3.3 V values fail at
 
 ## Characteristics
 
-The table was made on 2026-12-24 with one run for each bench and corner, `signoff sim signoff/epiqr.toml BENCH --corner CORNER`, for the benches ac, tran, stab, bias and testmode at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C). The THD, supply-current and model rows are from `signoff sim signoff/epiqr.toml thd`, `supply` and `model` at the same corners on the same day, and the phase-meter rows from the logic, reset and flow benches of `signoff run signoff/epiqr.toml` on the same day, after model/params_tt.txt was regenerated. The core is the extracted layout, and the bias block and the comparators are schematic. The ac run at one corner also runs the 30 mismatch samples of the gain row at that corner, so the gain row covers the samples at every corner.
+The table is from `signoff run signoff/epiqr.toml` in .ci/run on a clean clone on 2026-12-25 (SIGNOFF PASS), which runs every bench at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C) on the drawn core, bias block and comparators as extracted, and the 30 mismatch samples of the gain row at tt. The worst sample at the other corners is from `signoff sim signoff/epiqr.toml ac --corner CORNER`, which runs the samples at that corner, on 2026-12-25 with the same netlists. The phase-meter rows are from the logic, reset and flow benches of the same sign-off run.
 
 | Parameter | Condition | tt | Worst | Limit |
 |---|---|---|---|---|
-| f90 | VCTRL = 40 mV | 5.43 kHz | 8.62 kHz (ff_cold) | at most 10 kHz |
-| f90 | VCTRL = 400 mV | 72.5 kHz | 46.0 kHz (ss_hot) | at least 40 kHz |
-| gain deviation | 0.1 to 10 f90, 30 mismatch samples | 0.095 dB nominal, 0.601 dB worst sample | 0.619 dB (ss_hot) | at most 1 dB |
-| THD | 1 Vpp at f90, VCTRL = 40 mV | -53.5 dBc | -50.1 dBc (ss_cold) | at most -40 dBc |
-| THD | 1 Vpp at f90, VCTRL = 400 mV | -55.4 dBc | -51.8 dBc (ss_cold) | at most -40 dBc |
-| phase error | 1 Vpp at 20 kHz, VCTRL set for 20 kHz | 0.71 deg | 1.10 deg (ss_cold) | at most 2 deg |
-| wake-up | pd release to phase within 2 deg | 38.3 us | 38.6 us (ss_cold) | at most 100 us |
-| supply current | active, comparators off | 93.8 uA | | at most 120 uA |
-| supply current | power-down, 85 C | | 1.86 nA (ff_cold) | at most 20 nA (stretch) |
-| OTA loop phase margin | VCTRL = 40 and 400 mV | 82.2 deg | 81.0 deg (ff_cold) | at least 55 deg |
+| f90 | VCTRL = 40 mV | 5.42 kHz | 8.61 kHz (ff_cold) | at most 10 kHz |
+| f90 | VCTRL = 400 mV | 72.4 kHz | 46.0 kHz (ss_hot) | at least 40 kHz |
+| gain deviation | 0.1 to 10 f90, 30 mismatch samples | 0.098 dB nominal, 0.531 dB worst sample | 0.543 dB (ss_hot sample 25) | at most 1 dB |
+| THD | 1 Vpp at f90, VCTRL = 40 mV | -53.6 dBc | -50.1 dBc (ss_cold) | at most -40 dBc |
+| THD | 1 Vpp at f90, VCTRL = 400 mV | -55.5 dBc | -51.8 dBc (ss_cold) | at most -40 dBc |
+| phase error | 1 Vpp at 20 kHz, VCTRL set for 20 kHz | 0.70 deg | 1.15 deg (ss_cold) | at most 2 deg |
+| wake-up | pd release to phase within 2 deg | 38.4 us | 38.6 us (ss_cold) | at most 100 us |
+| supply current | active, comparators off | 92.5 uA | | at most 120 uA |
+| supply current | power-down, 85 C | | 1.70 nA (ff_cold) | at most 20 nA (stretch) |
+| OTA loop phase margin | VCTRL = 40 and 400 mV | 82.0 deg | 80.8 deg (ff_cold) | at least 55 deg |
 | CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.6 deg | 73.5 deg (ff_cold) | at least 55 deg |
-| bias start-up | pd release and 1 ms supply ramp | 0.13 us | 0.13 us (ss_cold) | at most 20 us |
-| test-mode phase error | comparators and XOR, 40 kHz | 0.001 deg | 0.004 deg (ff_cold) | at most 3 deg |
-| model f90 against the extracted IP | VCTRL = 40, 126.5 and 400 mV | 0.20 % | 0.36 % (ss_cold) | at most 4 % |
+| bias start-up | pd release and 1 ms supply ramp | 0.11 us | 0.11 us (ff_cold) | at most 20 us |
+| test-mode phase error | comparators and XOR, 40 kHz | 0.002 deg | (typical corner only) | at most 3 deg |
+| model f90 against the extracted IP | VCTRL = 40, 126.5 and 400 mV | 0.20 % | 0.35 % (ss_cold) | at most 4 % |
 | phase-meter testbench | 19 cases against the model | 0 failures | | none |
 | phase code against the model | 64 periods, 12 cases that read a phase | 0.032 deg | | at most 3 deg |
 | phase meter in Icarus | outputs unknown after reset | 0 bits | | none |
@@ -133,7 +133,7 @@ The table was made on 2026-12-24 with one run for each bench and corner, `signof
 | phase meter through OpenROAD | setup slack, slow Liberty corner, 5 % derate | 4.62 ns | | at least 0 |
 | phase meter through OpenROAD | hold slack, fast Liberty corner, 5 % derate | 0.095 ns | | at least 0 |
 
-At ss_cold, 2 of the 30 samples of the ac run (samples 6 and 10) found no operating point at VCTRL = 400 mV, where ngspice's transient fallback failed too, so the gain row at that corner covers the other 28 samples, whose worst is 0.419 dB. Every ac run at ss_cold, the nominal one included, reaches some of its operating points only through that fallback, as do the tran and stab runs at ss_cold and one operating point of the stab runs at tt and ff_cold. The model row compares the real-number model with the extracted IP (see the model's section). The phase-meter rows are RTL in Icarus (testbench and reset test) and the routed block from the stock OpenROAD flow on sg13g2_stdcell, which times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+Every operating point of these runs, over every corner, sample and input common mode, converges without ngspice's transient fallback (see Operating point in a chip-level run). The model row compares the real-number model with the extracted IP (see the model's section). The phase-meter rows are RTL in Icarus (testbench and reset test) and the routed block from the stock OpenROAD flow on sg13g2_stdcell, which times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
 The wake-up is the time from the pd release until the phase of the output's fundamental, read over a sliding window of one input period and placed at the window's centre, stays within 2 degrees of its final value (benches/phase.py). The windows start at the release and slide in sixteenths of a period, and the settled phase is the mean over the last two periods. A whole period of integration removes any DC output offset. Over the 30 mismatch samples at tt, with DC output offsets from -21 to +31 mV (the mean of the differential output over the last two periods of each record), the phase error stays between 0.68 and 0.74 degrees and the wake-up between 38.1 and 38.5 us (`signoff sim signoff/epiqr.toml tran --corner tt --samples 30 -j 3`, 2026-12-24). The first reading falls half a period after the release, so no wake-up under 25 us can be read at 20 kHz. Most of the wake-up is the all-pass's own decay with a time constant of 1/(2 pi f90), which is why the figure is nearly the same at every corner.
 
@@ -141,12 +141,12 @@ Every harmonic of the output is the third, and it comes from the quads: their mo
 
 | THD at 1 Vpp and f90 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| VCTRL = 40 mV | -53.5 dBc | -54.8 dBc | -50.1 dBc | -52.6 dBc |
-| VCTRL = 400 mV | -55.4 dBc | -56.4 dBc | -51.8 dBc | -54.7 dBc |
+| VCTRL = 40 mV | -53.6 dBc | -54.8 dBc | -50.1 dBc | -52.7 dBc |
+| VCTRL = 400 mV | -55.5 dBc | -56.5 dBc | -51.8 dBc | -54.8 dBc |
 
-These are from `signoff sim signoff/epiqr.toml thd --corner CORNER` on 2026-12-24, with the core extracted and the bias block and comparators as schematic.
+These are from the thd bench of the same sign-off run, on the drawn blocks as extracted.
 
-Over 30 mismatch samples on the extracted core, f90 at 40 mV stays at or below 8.73 kHz at ff_cold and f90 at 400 mV at or above 45.81 kHz at ss_hot (`signoff sim signoff/epiqr.toml ac --corner ff_cold --samples 30 -j 3` and `signoff sim signoff/epiqr.toml ac --corner ss_hot --samples 30 -j 4`, 2026-12-24).
+Over 30 mismatch samples on the extracted core, with the bias block and comparators then schematic, f90 at 40 mV stays at or below 8.73 kHz at ff_cold and f90 at 400 mV at or above 45.81 kHz at ss_hot (`signoff sim signoff/epiqr.toml ac --corner ff_cold --samples 30 -j 3` and `signoff sim signoff/epiqr.toml ac --corner ss_hot --samples 30 -j 4`, 2026-12-24).
 
 The drawn core alone, driven with the bias block's nominal 2.5 uA and 0.9 V from the testbench (`signoff run signoff/core.toml`, benches/core_ac.sp), gives f90 at 400 mV of at least 45.7 kHz (ss_hot) and at 40 mV of at most 8.79 kHz (ff_cold). The same run passes DRC and LVS on the core.
 
@@ -185,25 +185,25 @@ Note that the output common mode follows vdda at high frequency. Its rejection f
 
 ## Output common mode and supply current
 
-The output common mode follows vcm, which the bias block makes from its beta multiplier, and so does the supply current. Both are read in the supply bench (benches/supply.sp) with the comparators off. The active figures are averages over the last 50 us of the active phase, and the power-down current over the 50 us before pd falls. The four corners are from `signoff sim signoff/epiqr.toml supply --corner CORNER` on the extracted core, with the bias block and comparators as schematic. The same command adds a run at 85 C for each corner, for the power-down row, which gives the two 85 C rows below (at ss_cold it repeats ss_hot). The crossings are from `signoff sim benches/crossings.toml supply --corner CROSSING` on the schematic, which prints no 85 C run. All were run 2026-12-24.
+The output common mode follows vcm, which the bias block makes from its beta multiplier, and so does the supply current. Both are read in the supply bench (benches/supply.sp) with the comparators off. The active figures are averages over the last 50 us of the active phase, and the power-down current over the 50 us before pd falls. The four corners are from `signoff sim signoff/epiqr.toml supply --corner CORNER` on 2026-12-25, which adds a run at 85 C for each corner for the power-down row, and gives the two 85 C rows below (at ss_cold it repeats ss_hot). The crossings are from `make crossings` (benches/crossings.toml) on 2026-12-24, which prints no 85 C run. Every row is on the drawn blocks as extracted.
 
-| Corner | View | vcm | Output common mode | Active current | Power-down current |
-|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | extracted | 0.900 V | 0.896 V | 93.8 uA | 0.023 nA |
-| ss_hot, 3.0 V, 85 C, wcs | extracted | 0.929 V | 0.927 V | 93.3 uA | 0.137 nA |
-| ss_cold, 3.0 V, -20 C, wcs | extracted | 0.935 V | 0.928 V | 74.1 uA | 0.0002 nA |
-| ff_cold, 3.6 V, -20 C, bcs | extracted | 0.870 V | 0.866 V | 99.3 uA | 0.260 nA |
-| tt at 85 C | extracted | 0.903 V | 0.902 V | 107.4 uA | 0.371 nA |
-| ff_cold at 85 C | extracted | 0.877 V | 0.877 V | 125.3 uA | 1.86 nA |
-| ss, 3.6 V, -20 C, wcs | schematic | 0.937 V | 0.930 V | 77.0 uA | 0.0005 nA |
-| ff, 3.0 V, 85 C, bcs | schematic | 0.875 V | 0.874 V | 124.6 uA | 1.91 nA |
-| sf, 3.0 V, 85 C | schematic | 0.931 V | 0.929 V | 109.6 uA | 0.792 nA |
-| fs, 3.6 V, -20 C | schematic | 0.875 V | 0.869 V | 85.8 uA | 0.003 nA |
-| tt, wcs passives | schematic | 0.875 V | 0.871 V | 81.3 uA | 0.059 nA |
-| ss, 3.0 V, 85 C, bcs | schematic | 0.996 V | 0.995 V | 132.5 uA | 0.141 nA |
-| ff, 3.6 V, -20 C, wcs | schematic | 0.826 V | 0.820 V | 72.9 uA | 0.746 nA |
+| Corner | vcm | Output common mode | Active current | Power-down current |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.897 V | 0.893 V | 92.5 uA | 0.020 nA |
+| ss_hot, 3.0 V, 85 C, wcs | 0.927 V | 0.924 V | 92.2 uA | 0.136 nA |
+| ss_cold, 3.0 V, -20 C, wcs | 0.933 V | 0.926 V | 73.1 uA | 0.0002 nA |
+| ff_cold, 3.6 V, -20 C, bcs | 0.868 V | 0.863 V | 97.7 uA | 0.230 nA |
+| tt at 85 C | 0.900 V | 0.899 V | 105.9 uA | 0.354 nA |
+| ff_cold at 85 C | 0.874 V | 0.874 V | 123.5 uA | 1.70 nA |
+| ss, 3.6 V, -20 C, wcs | 0.935 V | 0.929 V | 75.1 uA | 0.0003 nA |
+| ff, 3.0 V, 85 C, bcs | 0.872 V | 0.871 V | 121.0 uA | 1.01 nA |
+| sf, 3.0 V, 85 C | 0.928 V | 0.926 V | 106.6 uA | 0.487 nA |
+| fs, 3.6 V, -20 C | 0.873 V | 0.867 V | 83.6 uA | 0.001 nA |
+| tt, wcs passives | 0.873 V | 0.869 V | 79.3 uA | 0.020 nA |
+| ss, 3.0 V, 85 C, bcs | 0.993 V | 0.992 V | 128.7 uA | 0.136 nA |
+| ff, 3.6 V, -20 C, wcs | 0.824 V | 0.819 V | 71.1 uA | 0.230 nA |
 
-The CMFB holds the output common mode within 7.1 mV of vcm everywhere, the largest offset being at ss_cold with the output below vcm. vcm itself spans 0.826 V (ff, -20 C, wcs) to 0.996 V (ss, 85 C, bcs). The active current reaches 132.5 uA at ss, 85 C with bcs resistors, and exceeds 120 uA also at ff, 3.0 V, 85 C (124.6 uA) and at ff_cold taken to 85 C (125.3 uA). The specification's 120 uA binds at typical only, where the current is 93.8 uA. The power-down current is specified at 85 C, where it is at most 1.86 nA (ff_cold) against the 20 nA stretch limit.
+The CMFB holds the output common mode within 7.2 mV of vcm everywhere, the largest offset being at ss_cold with the output below vcm. vcm itself spans 0.824 V (ff, -20 C, wcs) to 0.993 V (ss, 85 C, bcs). The active current reaches 128.7 uA at ss, 85 C with bcs resistors, and exceeds 120 uA also at ff, 3.0 V, 85 C (121.0 uA) and at ff_cold taken to 85 C (123.5 uA). The specification's 120 uA binds at typical only, where the current is 92.5 uA. The power-down current is specified at 85 C, where it is at most 1.70 nA (ff_cold) against the 20 nA stretch limit.
 
 ## Test mode and phase meter
 

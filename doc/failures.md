@@ -74,7 +74,7 @@ The quads' designed offset V0 = epsilon Vov follows their channel potential, and
 
 ## THD operating point with a vcm-referenced driver
 
-With the bench driver's common mode taken from the vcm pin, the thd deck's operating point at Vd = 400 mV failed at ss_hot and ss_cold, and ngspice's transient fallback failed too ("timestep too small"). The cause was the OTA's nodesets in benches/nodeset.inc. They are plain numbers for 3.3 V, and at 3.0 V they sit 0.3 V off on the output-stage and cascode nodes, so Newton starts outside its basin and gmin and source stepping fail at both control settings. The other decks on the extracted core override them with the supply-relative lines of benches/nodeset_extracted.inc, and the thd deck did not include that file. With it, the deck drives from the vcm pin and converges directly at every corner. Without any nodeset, the operating point at Vd = 400 mV fails as well, so the lines are needed and not only harmless.
+With the bench driver's common mode taken from the vcm pin, the thd deck's operating point at Vd = 400 mV failed at ss_hot and ss_cold, and ngspice's transient fallback failed too ("timestep too small"). The cause was the OTA's nodesets in benches/nodeset.inc. They are plain numbers for 3.3 V, and at 3.0 V they sit 0.3 V off on the output-stage and cascode nodes, so Newton starts outside its basin and gmin and source stepping fail at both control settings. The other decks on the extracted core override them with the supply-relative lines of benches/nodeset_extracted.inc, and the thd deck did not include that file. With it, the deck drives from the vcm pin and converges directly at every corner (that file has since been merged into benches/nodeset.inc). Without any nodeset, the operating point at Vd = 400 mV fails as well, so the lines are needed and not only harmless.
 
 ## Lone-quad operating point at tight tolerances
 
