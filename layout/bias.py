@@ -278,8 +278,4 @@ def draw_bias(layout):
 
 
 if __name__ == "__main__" or "output" in globals():
-    output = globals().get("output", "build/gds/bias.gds")
-    layout = draw.new_layout()
-    draw_bias(layout)
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    layout.write(output)
+    draw.write(draw_bias, globals().get("output", "build/gds/bias.gds"))

@@ -149,8 +149,4 @@ def draw_comparator(layout):
 
 
 if __name__ == "__main__" or "output" in globals():
-    output = globals().get("output", "build/gds/comparator.gds")
-    layout = draw.new_layout()
-    draw_comparator(layout)
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    layout.write(output)
+    draw.write(draw_comparator, globals().get("output", "build/gds/comparator.gds"))

@@ -211,8 +211,4 @@ def draw_core(layout, width_p="3.7u", width_n="3.75u", c1_side="27.3u", c2_side=
 
 
 if __name__ == "__main__" or "output" in globals():
-    output = globals().get("output", "build/gds/core.gds")
-    layout = draw.new_layout()
-    draw_core(layout)
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    layout.write(output)
+    draw.write(draw_core, globals().get("output", "build/gds/core.gds"))

@@ -1,5 +1,7 @@
 # Drawing primitives for the EPIQR core: kit PCells, boxes, via stacks and port labels
 
+import os
+
 import pya
 
 LAYERS = {
@@ -18,6 +20,14 @@ def new_layout():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     return layout
+
+
+def write(draw_cell, output):
+    """Draw one block into a new layout and write it to output, making its folder."""
+    layout = new_layout()
+    draw_cell(layout)
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    layout.write(output)
 
 
 class Canvas:
