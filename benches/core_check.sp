@@ -25,16 +25,10 @@ cln outn 0 {cload}
 
 xcore inp inn outp outn vctrlp vctrln sump sumn sump sumn cmfb cmfb ib_ota ib_cmfb vcm pd vdda vssa core
 
-* nodesets on every OTA and CMFB node, to keep Newton in its basin at Vd = 40 mV,
-* under the drawn core's extracted names (the deck runs on the drawn core)
-.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9 v(cmfb)=0.9
-.nodeset v(xcore.xota_foldp)=0.43 v(xcore.xota_foldn)=0.43 v(xcore.xota_tail)=1.53
-.nodeset v(xcore.xota_o1p)={vdd-0.82} v(xcore.xota_o1n)={vdd-0.82}
-.nodeset v(xcore.xota_midp)={vdd-0.82} v(xcore.xota_midn)={vdd-0.82}
-.nodeset v(xcore.xota_loadp)={vdd-0.31} v(xcore.xota_loadn)={vdd-0.31}
-.nodeset v(xcore.xota_nbias)=0.88 v(xcore.xota_ncas)=1.18 v(xcore.xota_pcas)={vdd-1.15}
+* nodesets on every OTA and CMFB node, to keep Newton in its basin at Vd = 40 mV
+* (the deck runs on the drawn core)
+.include benches/core_nodeset.inc
 .nodeset v(ib_ota)={vdd-0.83} v(ib_cmfb)={vdd-0.95}
-.nodeset v(xcore.xcmfb_sense)=0.9 v(xcore.xcmfb_tail)=2.0 v(xcore.xcmfb_dump)=0.9
 
 .option method=gear reltol=1e-4
 .control
