@@ -3,11 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/epiqr.toml
 CORNER ?= tt
-BENCHES := ac thd tran supply stab bias testmode model logic reset
+BENCHES := ac thd tran supply stab bias testmode model logic reset vdac trim
 REVIEW := quad source reverse ota_loaded core_check comparator_check headroom vcm_pin testmode_reversed model_ota thd_core thd_ideal_ota thd_ideal_cmfb quad_hd3 thd_amplitude
 DATASHEET := noise psrr ac offset recover control modulation
 
-.PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings model-params model-sweep mismatch-plot $(BENCHES) $(REVIEW) $(DATASHEET:%=datasheet-%)
+.PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings model-params model-sweep mismatch-plot vdac-plot vdac-nodeset $(BENCHES) $(REVIEW) $(DATASHEET:%=datasheet-%)
 
 setup: build/.setup
 
@@ -85,6 +85,13 @@ $(DATASHEET:%=datasheet-%): datasheet-%: layout
 	signoff sim benches/datasheet.toml $* --corner $(CORNER) -j 1
 
 # gain over the 30 mismatch samples of the ac bench at tt, extracted core
+vdac-plot: layout build/.setup
+	signoff sim $(CONFIG) vdac --corner tt --out build/vdac-plot
+	$(PYTHON) benches/vdac_plot.py build/vdac-plot/spec/vdac/tt/vdac_transfer.dat --png doc/vdac_transfer.png --title "control DAC transfer, tt"
+
+vdac-nodeset:
+	python3 benches/vdac_nodeset.py
+
 mismatch-plot: layout build/.setup
 	signoff sim $(CONFIG) ac --corner tt --samples 30 -j $(shell nproc) --out build/mismatch
 	$(PYTHON) benches/mismatch.py build/mismatch/spec/ac --png doc/gain_mismatch.png

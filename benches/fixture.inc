@@ -1,19 +1,39 @@
 * EPIQR bench fixture: supplies, 100 Ohm sources, output loads, control
-* The deck drives srcp and srcn against incm, and pd and cmp_en, and may alter
-* vd (volts) and incm_offset (volts).
+* The deck drives srcp and srcn against incm, and pd and cmp_en at vddd
+* levels, and may alter vd (volts), incm_offset (volts), code, vctrl_int and
+* servo_en.
 
 .param vd=0.1265
 .param vmean=2.6
 .param rsrc=100
 .param incm_offset=0
 .param cload=1p
+.param code=128
+.param vctrl_int=0
+.param servo_en=0
+.param pd_start=0
 
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vvssa vssa 0 0
 
-vctrlp vctrlp 0 dc {vmean+vd/2} pwl(0 {vmean+vd/2} 1 {vmean+vd/2})
-vctrln vctrln 0 dc {vmean-vd/2} pwl(0 {vmean-vd/2} 1 {vmean-vd/2})
+* The control pins are released to the control DAC in held and servo modes.
+vctrlp vctrlp_pin 0 dc {vmean+vd/2} pwl(0 {vmean+vd/2} 1 {vmean+vd/2})
+vctrln vctrln_pin 0 dc {vmean-vd/2} pwl(0 {vmean-vd/2} 1 {vmean-vd/2})
+rctrlp vctrlp_pin vctrlp {1m + vctrl_int*1e15}
+rctrln vctrln_pin vctrln {1m + vctrl_int*1e15}
+
+* DAC code and modes, vddd logic
+vcode7 code7 0 {vddd*(floor(code/128)-2*floor(code/256))}
+vcode6 code6 0 {vddd*(floor(code/64)-2*floor(code/128))}
+vcode5 code5 0 {vddd*(floor(code/32)-2*floor(code/64))}
+vcode4 code4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+vcode3 code3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+vcode2 code2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+vcode1 code1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+vcode0 code0 0 {vddd*(code-2*floor(code/2))}
+vvctrl_int vctrl_int 0 {vddd*vctrl_int}
+vservo_en servo_en 0 {vddd*servo_en}
 
 * The driver's common mode is the IP's vcm pin plus incm_offset, as a fully
 * differential driver's output common-mode input copies it. The pin also
@@ -28,9 +48,22 @@ rsrcn srcn inn {rsrc}
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
-xdut inp inn outp outn vctrlp vctrln pd cmp_en cmp_in_q cmp_out_q vcm vdda vddd vssa epiqr
+xdut inp inn outp outn vctrlp vctrln pd cmp_en servo_en vctrl_int
++ code7 code6 code5 code4 code3 code2 code1 code0 cmp_in_q cmp_out_q vcm vdda vddd vssa epiqr
 
 .include cells/core.sp
+.include cells/shifter.sp
+.include cells/inputs.sp
+.include cells/select2.sp
+.include cells/select16.sp
+.include cells/vdac_fine.sp
+.include cells/vdac_side.sp
+.include cells/vdac.sp
 .include cells/epiqr.sp
+
+* Every node gets 1 TOhm to ground. Without it the control DAC's turn-on at
+* pd release stopped on a too small timestep at its pnp, and its held-mode
+* operating point had floating tree nodes.
+.option rshunt=1e12
 
 .nodeset v(xdut.sump)=0.9 v(xdut.sumn)=0.9 v(xdut.cmfb)=0.9

@@ -23,7 +23,10 @@ MODEL = ROOT / "model" / "epiqr_model.sv"
 POINTS = {"lo": 0.04, "mid": 0.1265, "hi": 0.4}
 
 # parameter file, in the model's order
-PARAMETERS = ["k", "v0", "vov", "c1", "c2", "ctot", "a0", "wt", "t_bias"]
+PARAMETERS = ["k", "v0", "vov", "c1", "c2", "ctot", "a0", "wt", "t_bias", "vd0", "vdac_ratio"]
+
+# control DAC code of the comparison in held mode
+CODE = 128
 
 SUM_POINTS = 5
 
@@ -74,17 +77,22 @@ BENCH_INCLUDE = re.compile(r"^\.include\s+(benches/\S+)\s*$", re.IGNORECASE)
 TOKEN = re.compile(r"@([A-Z_]+)@")
 
 
+# cells that the sign-off netlist brings, drawn and extracted
+NETLIST_CELLS = {"core", "bias", "comparator"}
+
+
 def inline(path):
     """A deck's lines with the project's includes expanded. The cells that the
     sign-off netlist brings are dropped, since a second copy of the core would
-    be its schematic; epiqr, the level above them, stays."""
+    be its schematic; epiqr, the level above them, and the cells not yet drawn
+    stay."""
     lines = []
     for line in Path(path).read_text().splitlines():
         cell = CELL_INCLUDE.match(line.strip())
         bench = BENCH_INCLUDE.match(line.strip())
         if cell:
-            if cell.group(1) == "epiqr":
-                lines.append(f".include {ROOT / 'cells' / 'epiqr.sp'}")
+            if cell.group(1) not in NETLIST_CELLS:
+                lines.append(f".include {ROOT / 'cells' / (cell.group(1) + '.sp')}")
         elif bench:
             lines.extend(inline(ROOT / bench.group(1)))
         else:
@@ -321,6 +329,12 @@ class Model:
         self.params = params
         self.runs = 0
 
+    def control(self, vd, code):
+        """Vd that the model sees, from the pins or from the DAC's law."""
+        if code is None:
+            return vd
+        return self.params["vd0"] * self.params["vdac_ratio"] ** code
+
     def settle(self, vd):
         # Only the length of the run comes from the parameters: twelve time
         # constants of the pole, and the two windows check that it was enough.
@@ -329,11 +343,13 @@ class Model:
             raise BenchError(f"Vd = {vd} V is not above the model's V0")
         return max(12 * self.params["c2"] / conductance, 20e-6)
 
-    def tones(self, tag, vd, frequencies):
+    def tones(self, tag, vd, frequencies, code=None):
         self.runs += 1
         name = f"tones_{tag}_{self.runs}"
         listing = self.folder / f"{name}.txt"
-        lines = [f"{vd:.9e} {hertz:.9e} {self.settle(vd):.9e} {max(1, math.ceil(hertz * 20e-6))}"
+        field = "" if code is None else f" {code:d}"
+        settle = self.settle(self.control(vd, code))
+        lines = [f"{vd:.9e} {hertz:.9e} {settle:.9e} {max(1, math.ceil(hertz * 20e-6))}{field}"
                  for hertz in frequencies]
         listing.write_text("\n".join(lines) + "\n")
         text = icarus(self.folder, name, [TESTBENCHES / "model_tones.sv", MODEL],
@@ -341,13 +357,13 @@ class Model:
                       [f"model_tones.TONES={len(frequencies)}"])
         return tone_readings(text, len(frequencies), f"{name}.log")
 
-    def f90(self, tag, vd, guess):
+    def f90(self, tag, vd, guess, code=None):
         """f90 from tones: a grid around the guess, then a fine grid around the
         crossing, each read by interpolation in log frequency."""
         centre = guess
         for _ in range(4):
             grid = [centre * 3 ** (step / 4) for step in range(-4, 5)]
-            phases = [reading[0] for reading in self.tones(tag, vd, grid)]
+            phases = [reading[0] for reading in self.tones(tag, vd, grid, code)]
             try:
                 estimate = crossing(grid, phases)
                 break
@@ -356,7 +372,7 @@ class Model:
         else:
             raise BenchError(f"model has no 90-degree crossing near {guess:.4g} Hz at Vd = {vd} V")
         grid = [estimate * (1 + 0.01 * step) for step in range(-2, 3)]
-        return crossing(grid, [reading[0] for reading in self.tones(tag, vd, grid)])
+        return crossing(grid, [reading[0] for reading in self.tones(tag, vd, grid, code)])
 
     def gains(self, tag, vd, f90):
         readings = self.tones(tag, vd, [0.1 * f90, f90, 10 * f90])
@@ -465,13 +481,20 @@ def run():
                          "would allow")
     params["t_bias"] = t_bias
     extra["bias_tau_us"] = tau * 1e6
+    deck = write_deck(folder, "model_vdac", "model_vdac.sp", header, netlist)
+    low, high = need(ngspice(folder, deck), ["vd_low_mv", "vd_high_mv"], deck.name)
+    if not 0 < low < high:
+        raise BenchError(f"{deck.name}: Vd is {low} mV at code 0 and {high} mV at code 255")
+    params["vd0"] = low / 1e3
+    params["vdac_ratio"] = (high / low) ** (1 / 255)
 
     params_path = folder / "params.txt"
     write_params(params_path, params, env["corner"], [
         "k v0 vov c1 c2 ctot: model_sum.sp, summing-node admittances at Vd = 40 to 400 mV,",
         "  pins held at the common modes of model_ota",
         "a0 wt: model_ota.sp, OTA gain in the closed loop at Vd = 40 mV (wt at 100 kHz)",
-        "t_bias: model_bias.sp, DC input through the pd release at Vd = 400 mV"])
+        "t_bias: model_bias.sp, DC input through the pd release at Vd = 400 mV",
+        "vd0 vdac_ratio: model_vdac.sp, Vd of the whole IP in held mode at codes 0 and 255"])
 
     # the model against the transistors
     model = Model(folder, params_path, params)
@@ -489,6 +512,14 @@ def run():
             printed[f"gain_transistor_{tag}_{name}_db"] = need(
                 found, [f"gain_{tag}_{name}_db"], "transistor_ac.log")[0]
     printed["f90_err_pct"] = worst(errors)[1]
+
+    # the control DAC's code in held mode, against the whole IP driven by its DAC
+    deck = write_deck(folder, "transistor_code", "model_code.sp", header, netlist, {"CODE": CODE})
+    f90_code = 1e3 * need(ngspice(folder, deck), ["f90_code_khz"], deck.name)[0]
+    f90 = model.f90("code", 0.0, f90_code, CODE)
+    printed["f90_model_code_khz"] = f90 / 1e3
+    printed["f90_transistor_code_khz"] = f90_code / 1e3
+    printed["f90_err_code_pct"] = abs(100 * (f90 / f90_code - 1))
 
     # Wake-up at the tran row's condition, where it lies well above the
     # reading's floor of half a period. The row's own deck finds Vd for f90 =
@@ -515,6 +546,8 @@ def run():
         "a0_db": 20 * math.log10(params["a0"]),
         "ft_mhz": params["wt"] / (2e6 * math.pi),
         "t_bias_us": params["t_bias"] * 1e6,
+        "vd0_mv": params["vd0"] * 1e3,
+        "vdac_ratio": params["vdac_ratio"],
     })
     printed.update(extra)
     return printed

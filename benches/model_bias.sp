@@ -1,11 +1,12 @@
 EPIQR model bench: DC input held through power-down and its release, Vd = 400 mV
 .include benches/fixture.inc
 .include benches/nodeset.inc
+.param pd_start=1
 
 * 0.2 V differential, present before the release
 vsrcp srcp incm dc 0.1
 vsrcn srcn incm dc -0.1
-vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+vpd pd 0 pwl(0 {vddd} 2u {vddd} 2.01u 0)
 vcmp_en cmp_en 0 0
 
 .option method=gear reltol=1e-4

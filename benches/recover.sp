@@ -7,10 +7,11 @@ EPIQR released from power-down with Vd = 0, then Vd set to 126.5 mV, 1 Vpp at 20
 * the recovery from the step.
 .include benches/fixture.inc
 .include benches/nodeset.inc
+.param pd_start=1
 
 vsrcp srcp incm sin(0 0.25 20k)
 vsrcn srcn incm sin(0 -0.25 20k)
-vpd pd 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+vpd pd 0 pwl(0 {vddd} 20u {vddd} 20.01u 0)
 vcmp_en cmp_en 0 0
 vmark mark 0 pwl(0 {vdd} 500u {vdd} 500.01u 0)
 

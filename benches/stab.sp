@@ -1,6 +1,13 @@
 EPIQR loop stability, differential and common-mode loop gain in the closed loop
 
 .include cells/core.sp
+.include cells/shifter.sp
+.include cells/inputs.sp
+.include cells/select2.sp
+.include cells/select16.sp
+.include cells/vdac_fine.sp
+.include cells/vdac_side.sp
+.include cells/vdac.sp
 .include cells/epiqr.sp
 
 vdda vdda 0 {vdd}
@@ -27,10 +34,12 @@ cln outn 0 {cload}
 * OTA gates and the CMFB sink gates are pieces of the core that epiqr joins to
 * the summing nodes and to the CMFB output.
 .subckt epiqr_open inp inn outp outn vctrlp vctrln pd cmp_en vcm vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate
-xcore inp inn outp outn vctrlp vctrln sump sumn gatep gaten cmfb cmfb_gate ib_ota ib_cmfb vcm pd vdda vssa core
-xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm cmp_on pd cmp_en vdda vssa bias
+xcore inp inn outp outn vctrlp vctrln sump sumn gatep gaten cmfb cmfb_gate ib_ota ib_cmfb vcm pd_h vdda vssa core
+xbias ib_ota ib_cmfb ib_cmp1 ib_cmp2 vcm cmp_on pd_h en_h vdda vssa bias
 xcmp_in inp inn cmp_in_q ib_cmp1 cmp_on vdda vddd vssa comparator
 xcmp_out outp outn cmp_out_q ib_cmp2 cmp_on vdda vddd vssa comparator
+xinputs pd cmp_en vssa pd_h en_h vdda vddd vssa inputs
+xvdac vssa vssa vssa vssa vssa vssa vssa vssa vssa pd_h vctrlp vctrln vcm vdda vddd vssa vdac
 .ends epiqr_open
 
 xdut inp inn outp outn vctrlp vctrln pd cmp_en vcm vdda vddd vssa sump sumn gatep gaten cmfb cmfb_gate epiqr_open
@@ -47,6 +56,8 @@ icmi 0 cmfb_gate dc 0 ac 0
 * break only: nodesets on both ends of a 0 V injection source held the first
 * Newton pass against the source, and at ss, 3.0 V, -20 C the operating point
 * then fell back to ngspice's transient solution.
+* the fixture's parameters that the nodesets read, control from the pins
+.param vmean=2.6 vd=0.04 code=128 vctrl_int=0 servo_en=0 pd_start=0
 .include benches/nodeset.inc
 .nodeset v(sump)=0.9 v(sumn)=0.9 v(cmfb)=0.9
 

@@ -1,10 +1,11 @@
 EPIQR analog supply current in power-down and active, comparators off
 .include benches/fixture.inc
 .include benches/nodeset.inc
+.param pd_start=1
 
 vsrcp srcp incm 0
 vsrcn srcn incm 0
-vpd pd 0 pwl(0 {vdd} 150u {vdd} 150.01u 0)
+vpd pd 0 pwl(0 {vddd} 150u {vddd} 150.01u 0)
 vcmp_en cmp_en 0 0
 
 .option method=gear reltol=1e-4
@@ -28,5 +29,15 @@ echo "i_active_ua = $&i_active_ua"
 echo "out_cm_v = $&out_cm_v"
 echo "vcm_v = $&vcm_v"
 echo "out_cm_err_mv = $&out_cm_err_mv"
+
+* With vddd absent every logic input is low too, pd included, and the IP
+* must stay in power-down.
+alterparam vddd = 0
+reset
+tran 20n 100u 0 200n
+let idda = -i(vvdda)
+meas tran i_novddd avg idda from=50u to=100u
+let i_pd_novddd_na = i_novddd*1e9
+echo "i_pd_novddd_na = $&i_pd_novddd_na"
 .endc
 .end

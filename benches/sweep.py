@@ -20,8 +20,10 @@ KIT_LIBS = [
     ("cornerMOSlv.lib", "mos_tt"),
     ("cornerRES.lib", "res_typ"),
     ("cornerCAP.lib", "cap_typ"),
+    ("cornerHBT.lib", "hbt_typ"),
 ]
-CELLS = ["mrc", "ota", "cmfb", "bias", "comparator", "core", "epiqr"]
+CELLS = ["mrc", "ota", "cmfb", "bias", "comparator", "core", "shifter", "inputs", "select2", "select16",
+         "vdac_fine", "vdac_side", "vdac", "epiqr"]
 
 
 def kit_root():

@@ -1,6 +1,7 @@
 EPIQR test mode with VCTRL reversed, comparators and XOR at 40 kHz
 .include benches/fixture.inc
 .include benches/nodeset.inc
+.param pd_start=1
 
 * Same drive as the testmode bench, with Vd = -126.5 mV throughout. The
 * figures are those the phase meter acts on, read over the last four input
@@ -10,8 +11,8 @@ EPIQR test mode with VCTRL reversed, comparators and XOR at 40 kHz
 
 vsrcp srcp incm dc 0 sin(0 0.25 {ftone})
 vsrcn srcn incm dc 0 sin(0 -0.25 {ftone})
-vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
-vcmp_en cmp_en 0 pwl(0 0 1u 0 1.01u {vdd})
+vpd pd 0 pwl(0 {vddd} 2u {vddd} 2.01u 0)
+vcmp_en cmp_en 0 pwl(0 0 1u 0 1.01u {vddd})
 
 xxor xor cmp_in_q cmp_out_q vddd vssa sg13g2_xor2_1
 cxor xor 0 5f

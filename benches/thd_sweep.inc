@@ -1,4 +1,5 @@
-* f90 by AC, then eight periods at f90, Vd = 40 and 400 mV; writes thd_lo.dat and thd_hi.dat
+* f90 by AC, then eight periods at f90, Vd = 40 and 400 mV (or, with the
+* control DAC driving, its codes 0 and 255); writes thd_lo.dat and thd_hi.dat
 .control
 set wr_singlescale
 set wr_vecnames
@@ -10,8 +11,10 @@ foreach vdv 0.04 0.4
   let sel = sel + 1
   if sel eq 1
     set tag = lo
+    alterparam code = 0
   else
     set tag = hi
+    alterparam code = 255
   end
   alterparam vd = $vdv
   reset

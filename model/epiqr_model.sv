@@ -1,6 +1,7 @@
 // EPIQR real-number model: the all-pass loop with the real quads and a one-pole
 // OTA, stepped in discrete time, with power-down, wake-up and the test-mode
-// comparators. Parameters come from a file of "name value" lines in SI units,
+// comparators, driven from the control pins or from the control DAC's code.
+// Parameters come from a file of "name value" lines in SI units,
 // given as +epiqr_params=FILE and written by the model bench for each corner.
 `timescale 1ns / 1ps
 
@@ -8,7 +9,9 @@ module epiqr_model #(
     parameter real STEP_NS = 10.0
 ) (
     input  real vin,        // inp - inn
-    input  real vctrl,      // vctrlp - vctrln
+    input  real vctrl,      // vctrlp - vctrln at the pins
+    input  bit  vctrl_int,  // the control DAC drives VCTRL
+    input  bit  [7:0] code, // control DAC code
     input  bit  pd,
     input  bit  cmp_en,
     output real vout,       // outp - outn
@@ -25,6 +28,8 @@ module epiqr_model #(
     real a0;         // loaded OTA DC gain
     real wt;         // loaded OTA unity-gain frequency, rad/s
     real t_bias;     // pd release until the OTA drives, s
+    real vd0;        // control DAC at code 0, V
+    real vdac_ratio; // control DAC step ratio, Vd = vd0 vdac_ratio^code
 
     initial begin
         string path;
@@ -33,7 +38,7 @@ module epiqr_model #(
         read_params(path);
     end
 
-    localparam int PARAMS = 9;
+    localparam int PARAMS = 11;
 
     function automatic string param_name(input int index);
         case (index)
@@ -45,7 +50,9 @@ module epiqr_model #(
             5: return "ctot";
             6: return "a0";
             7: return "wt";
-            default: return "t_bias";
+            8: return "t_bias";
+            9: return "vd0";
+            default: return "vdac_ratio";
         endcase
     endfunction
 
@@ -103,6 +110,8 @@ module epiqr_model #(
         a0 = values[6];
         wt = values[7];
         t_bias = values[8];
+        vd0 = values[9];
+        vdac_ratio = values[10];
 
         // written so that a NaN fails too
         if (!(k > 0.0 && k < 1e-3))
@@ -121,6 +130,10 @@ module epiqr_model #(
             $fatal(1, "epiqr_model: %0s: wt = %g rad/s is out of range", path, wt);
         if (!(t_bias >= 0.0 && t_bias < 1e-3))
             $fatal(1, "epiqr_model: %0s: t_bias = %g s is out of range", path, t_bias);
+        if (!(vd0 > 0.0 && vd0 < 0.2))
+            $fatal(1, "epiqr_model: %0s: vd0 = %g V is out of range", path, vd0);
+        if (!(vdac_ratio > 1.0 && vdac_ratio < 1.1))
+            $fatal(1, "epiqr_model: %0s: vdac_ratio = %g is out of range", path, vdac_ratio);
     endtask
 
     // Loop with the real quads, A(s) = A0 / (1 + s A0 / wt):
@@ -150,6 +163,11 @@ module epiqr_model #(
         m0 = d0 + d1 * two_t + d2 * two_t * two_t;
         m1 = 2.0 * d0 - 2.0 * d2 * two_t * two_t;
         m2 = d0 - d1 * two_t + d2 * two_t * two_t;
+    endfunction
+
+    // control from the pins or the DAC's geometric law
+    function automatic real vd_control();
+        return vctrl_int ? vd0 * $pow(vdac_ratio, code) : vctrl;
     endfunction
 
     // power-down, then the bias delay, then the all-pass from balance
@@ -185,15 +203,15 @@ module epiqr_model #(
         if (!pd && !running && $realtime * 1e-9 - released_at >= t_bias) begin
             running = 1;
             x1 = vin; x2 = vin; y1 = 0.0; y2 = 0.0;
-            coefficients(vctrl);
-            vd_now = vctrl;
+            coefficients(vd_control());
+            vd_now = vd_control();
         end
 
         if (running) begin
             // the coefficients change only with the control
-            if (vctrl != vd_now) begin
-                coefficients(vctrl);
-                vd_now = vctrl;
+            if (vd_control() != vd_now) begin
+                coefficients(vd_control());
+                vd_now = vd_control();
             end
             vout = (n0 * vin + n1 * x1 + n2 * x2 - m1 * y1 - m2 * y2) / m0;
             x2 = x1; x1 = vin;

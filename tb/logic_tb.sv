@@ -31,7 +31,7 @@ module logic_tb;
     bit cmp_in_q, cmp_out_q;
 
     epiqr_model shifter (
-        .vin(vin), .vctrl(vctrl), .pd(pd), .cmp_en(cmp_en),
+        .vin(vin), .vctrl(vctrl), .vctrl_int(1'b0), .code(8'd0), .pd(pd), .cmp_en(cmp_en),
         .vout(vout), .cmp_in_q(cmp_in_q), .cmp_out_q(cmp_out_q)
     );
 

@@ -12,12 +12,14 @@ module model_tones #(
 
     real vd[TONES], hertz[TONES], settle_s[TONES];
     int periods[TONES];
+    int code[TONES];
     int finished = 0;
 
-    // tone list: vd hertz settle_s periods
+    // tone list: vd hertz settle_s periods, and a DAC code that takes the
+    // place of vd when a fifth field is given
     initial begin
         string path, line, rest;
-        int fd, fields, count, number, whole;
+        int fd, fields, count, number, whole, given;
         real a, b, c;
         if (!$value$plusargs("tones=%s", path))
             $fatal(1, "model_tones: no +tones=FILE");
@@ -28,17 +30,22 @@ module model_tones #(
         number = 0;
         while ($fgets(line, fd) > 0) begin
             number++;
-            fields = $sscanf(line, "%f %f %f %d %s", a, b, c, whole, rest);
+            given = -1;
+            fields = $sscanf(line, "%f %f %f %d %d %s", a, b, c, whole, given, rest);
             if (fields <= 0)
                 continue;
-            if (fields != 4 || !(b > 0.0) || !(c >= 0.0) || whole < 1)
-                $fatal(1, "model_tones: %0s:%0d: expected 'vd hertz settle_s periods': %0s", path, number, line);
+            if (!(fields == 4 || (fields == 5 && given >= 0 && given <= 255))
+                || !(b > 0.0) || !(c >= 0.0) || whole < 1)
+                $fatal(1, "model_tones: %0s:%0d: expected 'vd hertz settle_s periods [code]': %0s", path, number, line);
+            if (fields == 4 && $sscanf(line, "%f %f %f %d %s", a, b, c, whole, rest) != 4)
+                $fatal(1, "model_tones: %0s:%0d: expected 'vd hertz settle_s periods [code]': %0s", path, number, line);
             if (count >= TONES)
                 $fatal(1, "model_tones: %0s holds more than %0d tones", path, TONES);
             vd[count] = a;
             hertz[count] = b;
             settle_s[count] = c;
             periods[count] = whole;
+            code[count] = given;
             count++;
         end
         $fclose(fd);
@@ -49,11 +56,14 @@ module model_tones #(
     for (genvar i = 0; i < TONES; i++) begin : tone
         real vin = 0.0;
         real vctrl = 0.0;
+        bit use_code = 1'b0;
+        bit [7:0] code_bits = 8'd0;
         real vout;
         bit cmp_in_q, cmp_out_q;
 
         epiqr_model #(.STEP_NS(STEP_NS)) model (
-            .vin(vin), .vctrl(vctrl), .pd(1'b0), .cmp_en(1'b0),
+            .vin(vin), .vctrl(vctrl), .vctrl_int(use_code), .code(code_bits),
+            .pd(1'b0), .cmp_en(1'b0),
             .vout(vout), .cmp_in_q(cmp_in_q), .cmp_out_q(cmp_out_q)
         );
 
@@ -65,6 +75,8 @@ module model_tones #(
             int start, length, window;
             #1;
             vctrl = vd[i];
+            use_code = code[i] >= 0;
+            code_bits = use_code ? code[i] : 0;
             omega = 2.0 * PI * hertz[i] * STEP_NS * 1e-9;
             start = $rtoi($ceil(settle_s[i] / (STEP_NS * 1e-9)));
             length = $rtoi(periods[i] / (hertz[i] * STEP_NS * 1e-9) + 0.5);

@@ -14,7 +14,7 @@ module model_wake;
     string path;
 
     epiqr_model #(.STEP_NS(STEP_NS)) model (
-        .vin(vin), .vctrl(vctrl), .pd(pd), .cmp_en(1'b0),
+        .vin(vin), .vctrl(vctrl), .vctrl_int(1'b0), .code(8'd0), .pd(pd), .cmp_en(1'b0),
         .vout(vout), .cmp_in_q(cmp_in_q), .cmp_out_q(cmp_out_q)
     );
 

@@ -18,7 +18,7 @@ C = 4.4e-12
 
 # an ideal all-pass: C1 = C2 and an OTA far faster than the loop
 IDEAL = {"k": K, "v0": V0, "vov": 0.8, "c1": C, "c2": C, "ctot": 2.2 * C,
-         "a0": 1e9, "wt": 1e11, "t_bias": 0.0}
+         "a0": 1e9, "wt": 1e11, "t_bias": 0.0, "vd0": 0.035, "vdac_ratio": 12 ** (1 / 255)}
 
 
 def ideal_f90(vd):
@@ -254,8 +254,28 @@ def test_model_output_held_for_t_bias(tmp_path):
     assert np.all(vout[(time > 15.2e-6) & (time < 20e-6)] != 0)
 
 
+def test_model_code_drives_it_like_the_pins(tmp_path):
+    params = write_params(tmp_path / "params.txt", IDEAL)
+    bench = model.Model(tmp_path, params, IDEAL)
+    for code in (0, 200):
+        vd = IDEAL["vd0"] * IDEAL["vdac_ratio"] ** code
+        f90 = bench.f90("code", 0.0, 1.3 * ideal_f90(vd), code)
+        assert f90 == pytest.approx(ideal_f90(vd), rel=2e-4)
+    # the pins' Vd is ignored while the code drives
+    assert bench.tones("code", 0.3, [1e4], 0)[0][0] == pytest.approx(
+        bench.tones("pins", 0.035, [1e4])[0][0], abs=1e-3)
+
+
+def test_model_rejects_a_code_out_of_range(tmp_path):
+    params = write_params(tmp_path / "params.txt", IDEAL)
+    with pytest.raises(BenchError, match="expected 'vd hertz settle_s periods"):
+        model.Model(tmp_path, params, IDEAL).tones("test", 0.1, [1e4], 256)
+
+
 @pytest.mark.parametrize("drop, extra, message", [
     ("wt", (), "has no wt"),
+    ("vdac_ratio", ("vdac_ratio 0.99",), "vdac_ratio"),
+    ("vd0", (), "has no vd0"),
     (None, ("k 1e-6",), "k given twice"),
     (None, ("c2 4.4e-12x",), "expected 'name value'"),
     (None, ("gain 3",), "unknown parameter"),
