@@ -539,3 +539,74 @@ With the bias block (with the enable glue) and the comparators drawn, every tran
      - No run log holds a transient operating point, over every sample and input common mode.
 
 The nodesets are needed, and not only harmless. Without any, the extracted IP at ss_cold fails Newton from ngspice's zero start, then gmin and source stepping, and only the transient fallback finds the point. The separating runs locate two sources. Under gmin stepping the whole IP converges when the core's references are ideal 2.5 uA sources, or when the gates of the bias block's two core sinks sit on an ideal 0.933 V source, and fails with the bias block's own vgn: the core follows the beta multiplier as it turns on during the stepping. A DC sweep of vdda from 0.5 to 3.0 V and back shows a second state of the OTA between 1.4 and 1.85 V, in which the outputs sit near vdda and lift the summing nodes through the feedback quad until the PMOS input pair is cut off; the fold sinks then hold o1 low and the outputs high. Source stepping ramps every source through that range and fails there. Neither sweep finds the state above 1.85 V, and a supply rising slowly through that range leaves it at 1.85 V at ss_cold, well below the 3.0 V floor of the supply; a fast ramp was not run. Three changes were tried on the extracted netlist and not kept: a pair of 0.3/1 um NMOS clamps from vdda to o1p and o1n with their gates on the OTA's tail (also drawn; Newton then converged with no nodeset at Vd = 40 mV but not at 126.5 and 400 mV, and the low-supply state stayed), a PMOS from the tail to each fold node with its gate on pcas (the state above 1.4 V went, but the operating point still fell back), and ngspice options (gmin and source step counts, gmin factor, KLU, noopiter, itl1), each of which mended some runs and broke others. Which run falls back also moved with the order of the nodesets in the deck, which changes the solver's node order, so the margin is small; the fixes above remove the nodesets that fought the circuit rather than tune values. An integrator's chip-level run needs the same starting values; the datasheet lists them (Operating point in a chip-level run).
+
+Control DAC and held mode
+=========================
+
+EPIQR gained its control DAC (cells/vdac.sp with select2, select16, vdac_fine and vdac_side), level shifters on every logic input (cells/shifter.sp, cells/inputs.sp) and the held mode. The architecture's second review raised findings 20 to 22 and the landed design's review findings 26 and 28 for this step. The runs are ``signoff run signoff/epiqr.toml`` on 2026-12-25 (the core, bias block and comparators extracted, the DAC and the shifters on their schematics) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Fix
+     - Run
+     - Result
+   * - 20
+     - The mean comes from a bandgap inside the string (two pnpMPA branches, 1 and 8 units, with the string as the upper resistor), not from a ratio of vdda.
+     - ``vdac`` bench (mean at codes 0, 128 and 255 with vdda at the corner, 3.0 and 3.6 V); ``thd`` in held mode at codes 0 and 255 at ss_hot and ss_cold.
+     - Mean 6.1 mV off 2.6 V at tt, but 282 mV at ff_cold, and the bench stops at ss_hot and ss_cold (open). THD at the extreme codes -49.40 and -51.03 dBc at ss_cold and -54.17 and -55.81 dBc at ss_hot, against -50.12 and -51.81 dBc from the pins at ss_cold.
+   * - 21
+     - The trim search (benches/trim.py) takes its last two decisions and its reading from zero crossings; lock is the zero-crossing phase.
+     - ``trim`` at the four corners, 10, 20 and 40 kHz.
+     - Lock error at most 0.37 deg (tt, 10 kHz). At every corner the AC-only search stops one or two codes below the transient one at 20 kHz (ss_cold 116 against 118). The comparators' delay difference over mismatch is not yet run.
+   * - 22
+     - servo_en reaches the enable glue through the input shifters; vctrl_int hands the lines from the pins to the DAC; in held power-down the lines are clamped to vdda and vssa.
+     - ``supply`` and ``tran`` with vctrl_int = 1.
+     - Held-mode current 96.9 uA at tt and 16.6 nA in power-down at 85 C (ff_cold). The held-mode tran bench stops in ngspice at the pd release at tt, ss_hot and ss_cold; at ff_cold it gives 0.87 deg and a 38.9 us wake-up (open).
+   * - 26
+     - The servo's reset code is 128 (Vd about 121 mV); the held-mode clamps start every release from a Vd far above V0.
+     - as 22.
+     - As 22; the wake-up in held mode is measured at ff_cold only.
+   * - 28
+     - Every logic input takes vddd levels through a level shifter. pd has a single pull-down against a weak pull-up, so it reads high without vddd.
+     - ``supply`` with vddd and every logic input at 0 V; ``testmode`` driven at vddd levels.
+     - The bias, OTA, CMFB and comparators stay off without vddd, but the DAC's mode latch may hold or come up in held mode, and its clamps then meet the pins' drivers: 3.4 to 11.4 uA at 85 C (open). The test mode reads 0.002 deg at tt.
+
+Four faults turned up while the DAC was joined to the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 20 20 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 38
+     - With the DAC on, Newton did not find the IP's operating point from 0 V on the DAC's tree nodes at code 128 (it did at code 0), and gmin and source stepping failed after it.
+     - high
+     - benches/vdac_nodeset.inc, written by benches/vdac_nodeset.py, starts every coarse node, fine tap and tree node on the DAC's law when it drives and at vssa when it is off; the shifters' latches start on their own sides.
+     - The IP's held-mode operating point at tt at codes 77, 128 and 200 by hand; every sign-off run.
+     - Direct convergence at those codes; no run log of the sign-off holds a transient operating point.
+   * - 39
+     - The tran bench stopped in ngspice on a too small timestep at the DAC's idle pnp at the pd release at ff_cold, in external mode, so the specification's phase and wake-up rows gave no figure there.
+     - high
+     - The tran deck runs with trtol = 1 (and gear). Tighter abstol and vntol also passed; maxord 2 and trapezoidal integration did not.
+     - ``tran`` at ff_cold; every corner in the sign-off.
+     - 0.83 deg and 38.4 us at ff_cold; every corner measured in external mode.
+   * - 40
+     - The reference's pnp stops ngspice on a too small timestep during the DAC's code sweep at ss_hot and ss_cold, and at the held-mode pd release at tt, ss_hot and ss_cold. A 1 TOhm rshunt on every node (the fixture) lets the DAC start alone and the held-mode supply bench run; trtol, abstol and vntol, capacitors on the emitters, slower edges and off-state ties on the emitters did not mend every case.
+     - high
+     - Not mended. The affected rows stay open.
+     - ``vdac`` at the four corners; ``tran`` with vctrl_int = 1.
+     - See signoff/pending.
+   * - 41
+     - The DAC's mode latch is a cross-coupled shifter, so it keeps its state without vddd and may come up in held mode; the clamps then drive vctrlp to vdda against an external driver. Two leakage biases on the latch (2 and 10 um wide, off) did not settle every corner (with the 10 um pair, 21 nA at best and 15.9 uA at worst).
+     - medium
+     - Not mended; the biases were not kept. A default-low mode input needs a detector of vddd whose standing current does not flow in power-down.
+     - ``supply`` with vddd absent.
+     - 3.4 to 11.4 uA at 85 C (open).

@@ -30,9 +30,12 @@ The figures in this table are from the schematic quad, `signoff sim benches/revi
 | inp, inn | in | analog | common mode at vcm within 50 mV, 1 Vpp differential full scale, about 120 kOhm and 4.7 pF per side |
 | outp, outn | out | analog | common mode at vcm, at most 10 pF per side (1 pF in the testbenches) |
 | vcm | out | analog | 0.9 V common-mode reference for the input driver, about 67 kOhm, gate loads only, at vssa in power-down |
-| vctrlp, vctrln | in | analog | 2.6 V mean, vctrlp - vctrln = 40 to 400 mV, gate load only |
-| pd | in | vdda logic | power-down, high = off |
-| cmp_en | in | vdda logic | comparators on (test mode) |
+| vctrlp, vctrln | in (out in held and servo modes) | analog | 2.6 V mean, vctrlp - vctrln = 40 to 400 mV, gate load only; released to the control DAC when vctrl_int is high, where the pins must be left undriven |
+| pd | in | vddd logic | power-down, high = off; the IP stays powered down while vddd is absent |
+| cmp_en | in | vddd logic | comparators on (test mode) |
+| servo_en | in | vddd logic | comparators on for the servo of the logic (servo mode) |
+| vctrl_int | in | vddd logic | the control DAC drives vctrlp and vctrln (held and servo modes) |
+| code7 to code0 | in | vddd logic | control DAC code, code7 the MSB |
 | cmp_in_q, cmp_out_q | out | vddd logic | squared input and output, low when cmp_en is low or pd is high |
 
 The input pins load the source with the quad's self-conductance, which does not depend on the control. The driver must stay at or below 300 Ohm per side to hold the gain error under 0.03 dB. Gain is defined at the pins.
@@ -96,15 +99,70 @@ From ngspice's zero start, Newton does not reach the IP's operating point at ss,
 | inverted pd lines (OTA and CMFB pdb, bias pd_b), bias cmp_en_b and on_mid, comparator en_b | vdda |
 | cmp_on, bias vgc | 0 V |
 
-Values that follow vdda matter: the same nodes set to their 3.3 V values fail at 3.0 V. The beta multiplier's vgn is best left without a start, since it moves by 60 mV over the corners, and no nodeset should sit on both ends of a voltage source.
+The input shifters' and the control DAC's latches should start on the side that the inputs select, and with the DAC on, its string, fine taps and tree nodes on its law (benches/vdac_nodeset.inc lists them all, from benches/vdac_nodeset.py). Values that follow vdda matter: the same nodes set to their 3.3 V values fail at 3.0 V. The beta multiplier's vgn is best left without a start, since it moves by 60 mV over the corners, and no nodeset should sit on both ends of a voltage source.
 
 ## Modes
 
-| pd | cmp_en | Mode | State |
+| pd | cmp_en | servo_en | vctrl_int | Mode | State |
+|---|---|---|---|---|---|
+| 1 | x | x | 0 | power-down | bias, OTA, CMFB, comparators and control DAC off, OTA inputs and outputs shorted differentially, comparator outputs low |
+| 1 | x | x | 1 | held, powered down | as power-down, with vctrlp clamped to vdda and vctrln to vssa |
+| 0 | 0 | 0 | 0 | external (normal) | shifter on, VCTRL from the pins, comparators off with outputs low, control DAC off with its switches open |
+| 0 | 1 | 0 | 0 | test | comparators square the input and the output for the phase meter |
+| 0 | 0 | 0 | 1 | held | the control DAC drives VCTRL from the code, comparators off |
+| 0 | x | 1 | 1 | servo | the control DAC drives VCTRL, the comparators run for the servo of the logic |
+
+Every logic input takes vddd levels. A level shifter in front of each gives its vdda level inside the IP (cells/shifter.sp and cells/inputs.sp). pd has a single pull-down against a weak pull-up in place of a latch, so the IP reads power-down whenever vddd is absent. Its pull-up draws about 0.13 uA while the IP is on and nothing in power-down. The control DAC's mode latch (vctrl_int) has no such default. Without vddd it keeps its state, and it may power up in held mode, where its clamps meet the pins' driver (see Control DAC and held mode).
+
+## Control DAC and held mode
+
+In held and servo modes EPIQR sets VCTRL itself from an 8-bit code, so the SoC no longer needs its own 2.6 V source and control DAC. The control DAC (cells/vdac.sp) is a resistor string whose two halves give vctrlp and vctrln symmetrically about a mean M held at 2.6 V:
+
+    Vd(code) = 35 mV x 12^(code/255),   vctrlp = M + Vd/2,   vctrln = M - Vd/2
+
+The law is geometric because f90 follows Vd - V0. A linear DAC with the same step everywhere would need 10 bits to keep the bottom of the span (where Vd - V0 is only 24 mV) under 2 percent of f90 a step. With a constant ratio of 1.0098 each code moves f90 by about 1 percent at the top and 1.5 percent at the bottom, so 8 bits cover 35 to 420 mV, which holds 10 kHz at ff_cold (about 44 mV) and 40 kHz at ss_hot (about 350 mV) with margin. The servo's reset code is 128 (Vd about 121 mV), well above V0.
+
+Each half of the string has 16 coarse segments whose drops grow by 12^(16/255) from one to the next, and a 500 kOhm fine string of 16 geometric resistors that two 16:1 PMOS trees switch across the segment picked by code[7:4]. A third tree picks the fine tap from code[3:0]. Every tap is a node of one series string and the fine string always spans two neighbouring coarse nodes, so the output rises with the code whatever the switch resistance and loading: the DAC is monotonic by construction. The mean comes from a bandgap built into the string. Two pnpMPA branches (1 and 8 units) hang from the foot of the string, an amplifier holds their tops equal and drives the PMOS that feeds the string's top, and the resistor ratios put the zero temperature coefficient at the string's mid. The DAC draws 4.3 uA at tt. Off, its amplifier and string carry no current and its trees and output switches are open, so the pins drive vctrlp and vctrln as before. In held mode during power-down, vctrlp is clamped to vdda and vctrln to vssa, so that Vd at the release is far above V0 and never the reversed control that latches the OTA.
+
+Released to the DAC, the pins must be left undriven; they then show VCTRL, which helps in test.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Vd at code 0 and 255 | 34.9 / 417.5 mV | not run | not run | 34.3 / 410.3 mV | 35 / 420 mV |
+| smallest step | 0.341 mV | not run | not run | 0.336 mV | above 0 |
+| largest step, share of f90 (V0 of a quad) | 1.50 % | not run | not run | 1.45 % | 2 % |
+| mean against 2.6 V, codes 0, 128, 255, vdda at the corner, 3.0 and 3.6 V | 6.1 mV | not run | not run | 282 mV | 100 mV |
+| settling to 0.1 step after a code change (0 and 255, 127 and 128) | 10.3 us | not run | not run | 8.7 us | 10 us |
+| settling after pd release, held mode | 24.8 us | not run | not run | 29.9 us | 20 us |
+| current, on | 4.30 uA | not run | not run | 4.66 uA | 8 uA |
+
+These figures come from `signoff run signoff/epiqr.toml` on 2026-12-25 (the vdac bench, benches/vdac.sp, on the DAC's schematic into 6 pF per line). At ss_hot and ss_cold the bench stops in ngspice on a too small timestep at the reference's pnp during its code sweep (538 and 574 us into the run), so it gives no figures there. The mean at ff_cold, the code settling at tt and the release settling at tt and ff_cold miss their limits. These are open (signoff/pending) and the DAC is not yet fit for use at every corner. The transfer at tt, from `make vdac-plot`, is below.
+
+![Control DAC transfer at tt](vdac_transfer.png)
+
+On the whole IP the DAC does its job at every corner. The trim search (benches/trim.py, on the extracted core, bias block and comparators with the DAC's schematic) runs the servo's successive approximation: the first six decisions from the AC phase at the tone, the last two and the final reading from the zero crossings of a 1 Vpp transient, then a tracking step to the nearer side of 90 degrees. The lock error is the zero-crossing lag minus 90 degrees at the code found, with a pure tone.
+
+| Corner | Code at 10 / 20 / 40 kHz | Lock error at 10 / 20 / 40 kHz | AC-only code at 20 kHz |
 |---|---|---|---|
-| 1 | x | power-down | bias, OTA, CMFB and comparators off, OTA inputs and outputs shorted differentially, comparator outputs low |
-| 0 | 0 | normal | shifter on, comparators off with outputs low |
-| 0 | 1 | test | comparators square the input and the output for the phase meter |
+| tt | 63 / 125 / 192 | 0.37 / 0.25 / 0.10 deg | 124 |
+| ss_hot | 101 / 166 / 235 | 0.03 / 0.11 / 0.02 deg | 165 |
+| ss_cold | 55 / 118 / 186 | 0.14 / 0.14 / 0.27 deg | 116 |
+| ff_cold | 28 / 85 / 149 | 0.08 / 0.17 / 0.09 deg | 84 |
+
+A search on the AC phase alone stops one or two codes low, because the zero-crossing phase at 1 Vpp lags the AC phase by up to about 1 degree, so the last decisions must come from transients. The tone is assumed pure: a third harmonic of -40 dBc moves the crossings by up to 1 degree.
+
+| Held mode, extracted IP with the DAC's schematic | Figure | Where | Limit |
+|---|---|---|---|
+| THD at f90, code 0 | -49.4 dBc | ss_cold | -40 dBc |
+| THD at f90, code 255 | -51.0 dBc | ss_cold | -40 dBc |
+| analog supply current, comparators off | 96.9 uA | tt | 120 uA |
+| power-down current at 85 C | 16.6 nA | ff_cold | 20 nA |
+| model against transistors, f90 at code 128 | 1.04 % | ss_hot | 4 % |
+| phase error at 20 kHz and wake-up across pd release | 0.87 deg, 38.9 us | ff_cold only | 2 deg, 100 us |
+
+The held-mode tran bench stops in ngspice 2 to 3 ns into the pd release at tt, ss_hot and ss_cold (the reference's pnp again), so the held-mode wake-up is shown at ff_cold only and stays open. With vddd absent, the DAC's mode latch has no default state and may come up in held mode, where its clamps meet the pins' drivers (3.4 to 11.4 uA at 85 C in the supply bench). That too is open.
+
+Power-down figures in the benches include the 1 TOhm that ngspice puts from every node to ground (the fixture's rshunt, which the DAC's start needs): at ff_cold and 85 C the supply bench reads 16.4 nA with it and 10.8 nA without it, against 1.7 nA before the DAC and the input shifters were added.
 
 ## Characteristics
 

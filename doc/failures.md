@@ -123,3 +123,19 @@ The start-up pull-up of the bias block fed x through a PMOS switch gated by pd, 
 ## Nodesets on the beta multiplier and none on the logic nodes
 
 With the pass device in place, the ac bench still fell back in one mismatch sample at ss_cold (sample 4, then sample 11 after the next change, both at Vd = 40 mV). Two things in the nodesets caused it. The beta multiplier's vgn was set to 0.9 V, while it spreads from 0.87 to 0.93 V over the corners, so the first Newton pass held the multiplier's current away from its value; the sample converges directly without that nodeset. And the logic nodes had none, so Newton started the inverted pd lines of the OTA and the CMFB at 0 V, which closes every power-down switch they drive; sample 4 converges directly once they start at their levels. benches/nodeset.inc now sets the logic nodes to their levels and leaves vgn free, and no run of the ac, tran, thd, supply, stab and bias benches at tt, ss_hot, ss_cold and ff_cold, testmode at tt, the model bench at the four corners or `make crossings` falls back (`signoff sim signoff/epiqr.toml BENCH --corner CORNER`, 2026-12-24). The ota_loaded review deck had the stab deck's fault, nodesets on both ends of its series sources, and fell back at tt; it no longer does at any of the four corners.
+
+## Held-mode operating point with the control DAC
+
+With the DAC on, the whole IP's operating point failed Newton, gmin and source stepping at code 128 at tt and fell back to ngspice's transient solution, while code 0 converged directly. The DAC's tree and fine-string nodes started at 0 V, where every PMOS switch is off. benches/vdac_nodeset.inc (written by benches/vdac_nodeset.py) now starts them on the DAC's law, and the shifters' latches start on their own sides; codes 77, 128 and 200 then converge directly by hand, and no sign-off run falls back.
+
+## The DAC's idle pnp stopped the tran bench
+
+With the DAC present but off, `signoff sim signoff/epiqr.toml tran --corner ff_cold` stopped on a too small timestep at the reference's pnp a few nanoseconds into the pd release, so the phase and wake-up rows of the specification had no figure at ff_cold. A slower pd edge (100 ns) alone did not help. The tran deck now runs with gear integration and trtol = 1, and gives 0.83 deg and 38.4 us there.
+
+## The DAC's pnp stops its own bench and the held-mode release
+
+The vdac bench stops on a too small timestep at the reference's pnp during the code sweep at ss_hot and ss_cold, and the held-mode tran bench at the pd release at tt, ss_hot and ss_cold. rshunt = 1e12 lets the DAC start alone and the held-mode supply bench run, but tighter truncation and tolerances, capacitors on the pnp emitters, slower enable edges inside the DAC (20 um long inverters) and off-state ties on the emitters did not mend every case. Those rows stay open (signoff/pending).
+
+## The DAC's mode latch without vddd
+
+With vddd absent, the supply bench found the DAC's cross-coupled vctrl_int latch in held mode, and its clamps drove vctrlp to vdda against the fixture's pin source: 7.1 uA at tt and 85 C. Two leakage biases on the latch, an off NMOS on its output and an off PMOS on its complement (first 2 um, then 10 um wide), moved the figures but with the 10 um pair the bench still read 21 nA at best and 15.9 uA at worst over the corners, so they were not kept. Without them it reads 3.4 to 11.4 uA at 85 C. The row stays open.
