@@ -553,17 +553,22 @@ def run():
     return printed
 
 
-def main():
+def report(bench, run_bench):
+    """Runs a command bench and prints its figures, or its error and exit 1."""
     try:
-        printed = run()
+        printed = run_bench()
         for name, value in printed.items():
             if not math.isfinite(value):
                 raise BenchError(f"{name} is not a finite number")
     except (BenchError, WaveError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    report("model", run)
 
 
 if __name__ == "__main__":

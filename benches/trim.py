@@ -1,6 +1,5 @@
 """Trim search: the servo's successive approximation over the vdac code, run on the whole IP."""
 
-import math
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 import crossings
 import model
 from model import BenchError
-from wavefile import WaveError
 
 TONES = {"10k": 10e3, "20k": 20e3, "40k": 40e3}
 BITS = 8
@@ -204,16 +202,7 @@ def run():
 
 
 def main():
-    try:
-        printed = run()
-        for name, value in printed.items():
-            if not math.isfinite(value):
-                raise BenchError(f"{name} is not a finite number")
-    except (BenchError, WaveError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    model.report("trim", run)
 
 
 if __name__ == "__main__":
