@@ -1,6 +1,5 @@
 """Trim search: the servo's successive approximation over the vdac code, run on the whole IP."""
 
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
