@@ -63,7 +63,9 @@ xdut inp inn outp outn vctrlp vctrln pd cmp_en servo_en vctrl_int
 
 * Every node gets 1 TOhm to ground. Without it the control DAC's turn-on at
 * pd release stopped on a too small timestep at its pnp, and its held-mode
-* operating point had floating tree nodes.
-.option rshunt=1e12
+* operating point had floating tree nodes. A deck may take them off through
+* shunt.
+.param shunt=1e12
+.option rshunt={shunt}
 
 .nodeset v(xdut.sump)=0.9 v(xdut.sumn)=0.9 v(xdut.cmfb)=0.9
