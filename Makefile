@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/epiqr.toml
 CORNER ?= tt
 BENCHES := ac thd tran supply stab bias testmode model logic reset vdac trim
-REVIEW := quad source reverse ota_loaded core_check comparator_check headroom vcm_pin testmode_reversed model_ota thd_core thd_ideal_ota thd_ideal_cmfb quad_hd3 thd_amplitude
+REVIEW := quad source reverse ota_loaded core_check comparator_check shifter_check headroom vcm_pin testmode_reversed model_ota thd_core thd_ideal_ota thd_ideal_cmfb quad_hd3 thd_amplitude
 DATASHEET := noise psrr ac offset recover control modulation
 
 .PHONY: setup sweep test signoff layout layout-png rules flow flow-png crossings model-params model-sweep mismatch-plot vdac-plot vdac-nodeset $(BENCHES) $(REVIEW) $(DATASHEET:%=datasheet-%)

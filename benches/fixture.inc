@@ -23,15 +23,24 @@ vctrln vctrln_pin 0 dc {vmean-vd/2} pwl(0 {vmean-vd/2} 1 {vmean-vd/2})
 rctrlp vctrlp_pin vctrlp {1m + vctrl_int*1e15}
 rctrln vctrln_pin vctrln {1m + vctrl_int*1e15}
 
-* DAC code and modes, vddd logic
-vcode7 code7 0 {vddd*(floor(code/128)-2*floor(code/256))}
-vcode6 code6 0 {vddd*(floor(code/64)-2*floor(code/128))}
-vcode5 code5 0 {vddd*(floor(code/32)-2*floor(code/64))}
-vcode4 code4 0 {vddd*(floor(code/16)-2*floor(code/32))}
-vcode3 code3 0 {vddd*(floor(code/8)-2*floor(code/16))}
-vcode2 code2 0 {vddd*(floor(code/4)-2*floor(code/8))}
-vcode1 code1 0 {vddd*(floor(code/2)-2*floor(code/4))}
-vcode0 code0 0 {vddd*(code-2*floor(code/2))}
+* DAC code and modes, vddd logic. A deck may step a code pin within a run
+* through its pwl.
+.param level7={vddd*(floor(code/128)-2*floor(code/256))}
+.param level6={vddd*(floor(code/64)-2*floor(code/128))}
+.param level5={vddd*(floor(code/32)-2*floor(code/64))}
+.param level4={vddd*(floor(code/16)-2*floor(code/32))}
+.param level3={vddd*(floor(code/8)-2*floor(code/16))}
+.param level2={vddd*(floor(code/4)-2*floor(code/8))}
+.param level1={vddd*(floor(code/2)-2*floor(code/4))}
+.param level0={vddd*(code-2*floor(code/2))}
+vcode7 code7 0 dc {level7} pwl(0 {level7} 1 {level7})
+vcode6 code6 0 dc {level6} pwl(0 {level6} 1 {level6})
+vcode5 code5 0 dc {level5} pwl(0 {level5} 1 {level5})
+vcode4 code4 0 dc {level4} pwl(0 {level4} 1 {level4})
+vcode3 code3 0 dc {level3} pwl(0 {level3} 1 {level3})
+vcode2 code2 0 dc {level2} pwl(0 {level2} 1 {level2})
+vcode1 code1 0 dc {level1} pwl(0 {level1} 1 {level1})
+vcode0 code0 0 dc {level0} pwl(0 {level0} 1 {level0})
 vvctrl_int vctrl_int 0 {vddd*vctrl_int}
 vservo_en servo_en 0 {vddd*servo_en}
 

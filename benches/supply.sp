@@ -41,58 +41,76 @@ meas tran i_novddd avg idda from=50u to=100u
 let i_pd_novddd_na = i_novddd*1e9
 echo "i_pd_novddd_na = $&i_pd_novddd_na"
 
-* Power-down with every code pin low and with every one high, in the
-* external mode (pins driven) and the held mode (pins released). The shunts
-* come off here, because at 85 C their 1 TOhm from every node carries several
-* nanoamperes. Newton did not find the held-mode point at code 255 at tt from
-* the nodesets, with or without the shunts, so code 255 starts from the
-* solution at code 254 with code0 raised and no reset.
+* Power-down with every code pin low, then with every one high. The code
+* pins rise inside the run, because Newton did not always find the held-mode
+* point at codes 254 and 255 from the nodesets.
+* At 85 C the fixture's 1 TOhm shunts carry several nanoamperes, but the
+* held-mode point (pins released, lines clamped) needs them: without them it
+* failed at the 3.0 V, 85 C crossings. The held mode therefore runs with the
+* shunts, and their current, read as the external mode's with the shunts
+* less without them, is taken off. Where the held mode converged without
+* the shunts (tt, ss_hot and ff_cold at 85 C), this read 0.11 to 0.14 nA high,
+* which is most of the held figure in the cold.
+* runs: 0 external, 1 held, both with the shunts, 2 external without them
 alterparam vddd = $vddd_given
-alterparam shunt = 0
-set pd_worst = 0
-set pd_held_worst = 0
-foreach held 0 1
-  foreach code 0 255
-    alterparam vctrl_int = $held
-    if $code = 255
-      alterparam code = 254
-      reset
-      tran 20n 20u 0 200n
-      alter vcode0 dc = $vddd_given
-    else
-      alterparam code = $code
-      reset
-    end
-    tran 20n 100u 0 200n
-    let idd = -i(vvdda) - i(vvddd)
-    let idda = -i(vvdda)
-    meas tran i_case avg idd from=50u to=100u
-    meas tran i_case_a avg idda from=50u to=100u
-    meas tran int_level find v(vctrl_int) at=100u
-    meas tran msb_level find v(code7) at=100u
-    meas tran lsb_level find v(code0) at=100u
-
-    * the levels must show the case, or alterparam missed a parameter
-    let level_err = abs(int_level - $held*$vddd_given) + abs(msb_level - $code/255*$vddd_given) + abs(lsb_level - $code/255*$vddd_given)
-    if level_err > 0.01
-      echo "error: power-down case held $held code $code ran at vctrl_int $&int_level V, code7 $&msb_level V, code0 $&lsb_level V"
-      quit 1
-    end
-
-    let case_na = i_case*1e9
-    let case_a_na = i_case_a*1e9
-    echo "power-down, held $held, code $code: $&case_na nA, vdda $&case_a_na nA"
-    if case_na > $pd_worst
-      set pd_worst = "$&case_na"
-    end
-    if $held = 1
-      if case_na > $pd_held_worst
-        set pd_held_worst = "$&case_na"
-      end
-    end
+alterparam code = 0
+foreach run 0 1 2
+  if $run = 1
+    alterparam vctrl_int = 1
+  else
+    alterparam vctrl_int = 0
   end
+  if $run = 2
+    alterparam shunt = 0
+  end
+  reset
+  alter vpd pwl = [ 0 $vddd_given 1 $vddd_given ]
+  foreach pin 7 6 5 4 3 2 1 0
+    alter vcode$pin pwl = [ 0 0 100u 0 100.002u $vddd_given 1 $vddd_given ]
+  end
+  tran 20n 200u 0 200n
+
+  * the levels must show the case, or alterparam missed a parameter
+  meas tran int_level find v(vctrl_int) at=200u
+  meas tran msb_low find v(code7) at=100u
+  meas tran lsb_low find v(code0) at=100u
+  meas tran msb_high find v(code7) at=200u
+  meas tran lsb_high find v(code0) at=200u
+  let level_err = abs(int_level - ($run = 1)*$vddd_given) + abs(msb_low) + abs(lsb_low) + abs(msb_high - $vddd_given) + abs(lsb_high - $vddd_given)
+  if level_err > 0.01
+    echo "error: power-down run $run at vctrl_int $&int_level V, code7 $&msb_low and $&msb_high V, code0 $&lsb_low and $&lsb_high V"
+    quit 1
+  end
+
+  let idd = -i(vvdda) - i(vvddd)
+  meas tran i_low avg idd from=50u to=100u
+  meas tran i_high avg idd from=150u to=200u
+  let low_na = i_low*1e9
+  let high_na = i_high*1e9
+  set low$run = "$&low_na"
+  set high$run = "$&high_na"
+  echo "power-down run $run: code 0 $&low_na nA, code 255 $&high_na nA"
 end
-echo "i_pd_na = $pd_worst"
-echo "i_pd_held_na = $pd_held_worst"
+
+let ext_low = $low2
+let ext_high = $high2
+let held_low = $low1 - ($low0 - $low2)
+let held_high = $high1 - ($high0 - $high2)
+echo "held power-down without the shunts: code 0 $&held_low nA, code 255 $&held_high nA"
+let i_pd_held_na = held_low
+if held_high > i_pd_held_na
+  let i_pd_held_na = held_high
+end
+let i_pd_external_na = ext_low
+if ext_high > i_pd_external_na
+  let i_pd_external_na = ext_high
+end
+let i_pd_na = i_pd_held_na
+if i_pd_external_na > i_pd_na
+  let i_pd_na = i_pd_external_na
+end
+echo "i_pd_na = $&i_pd_na"
+echo "i_pd_external_na = $&i_pd_external_na"
+echo "i_pd_held_na = $&i_pd_held_na"
 .endc
 .end

@@ -3,8 +3,10 @@
 .subckt shifter in out out_b vdda vddd vssa
 
 * input inverter on vddd
-xmp_inv in_b in vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmn_inv in_b in vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Thick oxide, because thin oxide leaks nanoamperes at ff and 85 C. The PMOS
+* gets only vddd of gate drive, 1.08 V at ss, so it is the wider.
+xmp_inv in_b in vddd vddd sg13_hv_pmos w=1u l=0.45u ng=1
+xmn_inv in_b in vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * cross-coupled pair
 * The hv pull-downs see only vddd of gate drive, 1.08 V at ss and -20 C, so

@@ -574,7 +574,7 @@ EPIQR gained its control DAC (cells/vdac.sp with select2, select16, vdac_fine an
      - ``supply`` with vddd and every logic input at 0 V; ``testmode`` driven at vddd levels.
      - The bias, OTA, CMFB and comparators stay off without vddd, but the DAC's mode latch may hold or come up in held mode, and its clamps then meet the pins' drivers: 3.4 to 11.4 uA at 85 C (open). The test mode reads 0.002 deg at tt.
 
-Four faults turned up while the DAC was joined to the IP.
+Five faults turned up with the DAC and the input shifters.
 
 .. list-table::
    :header-rows: 1
@@ -610,3 +610,9 @@ Four faults turned up while the DAC was joined to the IP.
      - Not mended; the biases were not kept. A default-low mode input needs a detector of vddd whose standing current does not flow in power-down.
      - ``supply`` with vddd absent.
      - 3.4 to 11.4 uA at 85 C (open).
+   * - 42
+     - Thin-oxide vddd gates of the input shifters leaked up to 32.8 nA in power-down at ff, 85 C, unread by the supply bench.
+     - low
+     - Thick-oxide gates; the bench counts vddd.
+     - ``supply`` at 85 C, ``shifter_check``
+     - 11.2 nA at ff_cold

@@ -139,3 +139,9 @@ The vdac bench stops on a too small timestep at the reference's pnp during the c
 ## The DAC's mode latch without vddd
 
 With vddd absent, the supply bench found the DAC's cross-coupled vctrl_int latch in held mode, and its clamps drove vctrlp to vdda against the fixture's pin source: 7.1 uA at tt and 85 C. Two leakage biases on the latch, an off NMOS on its output and an off PMOS on its complement (first 2 um, then 10 um wide), moved the figures but with the 10 um pair the bench still read 21 nA at best and 15.9 uA at worst over the corners, so they were not kept. Without them it reads 3.4 to 11.4 uA at 85 C. The row stays open.
+
+## Thin-oxide gates on vddd leaked in power-down
+
+The input inverter of each level shifter (the eight code bits, vctrl_int and the comparator enable) and the pd inverter and enable NOR of the input block were sg13_lv devices of minimum length on vddd. At ff and 85 C each such inverter leaks about 0.6 nA with its input low and 2.9 nA with it high, and the input block 7.1 nA with pd high. The supply bench averaged the vdda current alone and held the code at 128, so nothing showed it, while the power-down current that the specification limits counts every supply pin. Counted with vddd at ff_cold taken to 85 C, the IP drew 23.06 nA in power-down at code 0 and 41.24 nA at code 255, and 25.41 and 43.60 nA in held power-down, against 20 nA, of which vdda drew 10.76 to 10.85 nA (the supply bench with the shunts off in every case, `signoff sim signoff/epiqr.toml supply --corner ff_cold --at temp=85`, 2026-12-25). Every gate on vddd is now thick oxide (sg13_hv, 0.45 um long). The same run then gives 10.88 and 10.93 nA in power-down and 10.97 and 11.02 nA in held power-down, so vddd draws 0.18 nA at most. In benches/shifter_check.sp (one shifter and the input block at ff_cold taken to 85 C) the vddd current with pd high fell from 7.63 nA to 0.05 nA, and at ss_cold with vddd at 1.08 V the shifter's output still rises in 22.6 ns and falls in 7.7 ns (22.6 and 6.7 ns before).
+
+The supply bench now reads vdda and vddd together, at codes 0 and 255, in the external and held modes. Two things about ngspice shaped it. At 85 C the fixture's 1 TOhm shunts carry several nanoamperes (16.6 nA from vdda at ff_cold against 10.8 nA without them), so they must come off, but without them the held-mode operating point failed Newton, gmin and source stepping at the 3.0 V, 85 C crossings (ff, sf and ss with bcs passives), with every gmin and pivtol tried; with the pins driven at the clamps' levels it failed too, and with vctrln driven at 1 V it converged. The held mode therefore runs with the shunts, and the external mode's shunt current at the same code is taken off. Against direct runs without the shunts at tt, ss_hot and ff_cold at 85 C this reads 0.11 to 0.14 nA high, and at ff_cold and 85 C the bench as kept gives 11.16 nA (held power-down, code 255). And Newton did not find the held-mode point at codes 254 and 255 at tt from the nodesets, with or without the shunts, nor did an `op` after raising one code pin start from the last solution, so each mode starts at code 0 and its code pins rise inside the transient.
