@@ -49,7 +49,7 @@ The project needs these tools, which come with the machine image and not from a 
 
 ## Results
 
-From `signoff run` of signoff/epiqr.toml (SIGNOFF OPEN: what fails is on signoff/pending), core.toml, bias.toml and comparator.toml (each SIGNOFF PASS), on 2026-12-25, from their spec/table.md. The control DAC and the input level shifters are simulated from their schematics (not drawn yet). The view says what was simulated. "Extracted IP" is the core, the bias block (with the enable glue) and the two comparators, each extracted from its layout, with the kit's XOR extracted from the kit's layout and estimated wire loads between the blocks; no transistor of the IP is simulated from its schematic. "Model" is the real-number model in Icarus, "RTL" the phase meter in Icarus and "routed block" the phase meter after the OpenROAD flow. No operating point of these runs converged by ngspice's transient fallback.
+From `signoff run` of signoff/epiqr.toml (SIGNOFF OPEN: what fails is on signoff/pending), core.toml, bias.toml and comparator.toml (each SIGNOFF PASS), on 2026-12-25, from their spec/table.md. The control DAC and the input level shifters are simulated from their schematics (not drawn yet). The view says what was simulated. "Extracted IP" is the core, the bias block (with the enable glue) and the two comparators, each extracted from its layout, with the kit's XOR extracted from the kit's layout and estimated wire loads between the blocks; no transistor of the IP is simulated from its schematic. "Model" is the real-number model in Icarus, "RTL" the phase meter in Icarus and "routed block" the phase meter after the OpenROAD flow. No operating point of these runs converged by ngspice's transient fallback. The supply rows (active, held and power-down current) count vdda and vddd together and are from `signoff sim signoff/epiqr.toml supply` on 2026-12-25, on the present design.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ From `signoff run` of signoff/epiqr.toml (SIGNOFF OPEN: what fails is on signoff
 | phase error at 20 kHz, every corner | at most 2 deg | 1.12 deg | ss_cold | extracted IP |
 | wake-up | at most 100 us | 38.6 us | ss_cold | extracted IP |
 | active supply current | at most 120 uA | 92.6 uA | tt | extracted IP |
-| power-down current at 85 C (stretch) | at most 20 nA | 16.4 nA (10.8 nA without ngspice's 1 TOhm shunts) | ff_cold | extracted IP, DAC and shifters schematic |
+| power-down current at 85 C (stretch) | at most 20 nA | 11.2 nA (held power-down, code 255) | ff_cold | extracted IP, DAC and shifters schematic |
 | OTA loop phase margin | at least 55 deg | 80.8 deg | ff_cold | extracted IP |
 | CMFB loop phase margin | at least 55 deg | 73.5 deg | ff_cold | extracted IP |
 | bias start-up | at most 20 us | 0.11 us | ff_cold | extracted IP |
@@ -90,7 +90,7 @@ From `signoff run` of signoff/epiqr.toml (SIGNOFF OPEN: what fails is on signoff
 | lock, trim search at 10, 20 and 40 kHz (own row) | at most 1 deg | 0.37 deg | tt | extracted IP, DAC schematic |
 | THD in held mode at codes 0 and 255 (own rows) | at most -40 dBc | -49.40 dBc | ss_cold | extracted IP, DAC schematic |
 | supply current in held mode (own row) | at most 120 uA | 96.9 uA | tt | extracted IP, DAC schematic |
-| power-down current at 85 C, held mode (own row) | at most 20 nA | 16.6 nA | ff_cold | extracted IP, DAC schematic |
+| power-down current at 85 C, held mode (own row) | at most 20 nA | 11.2 nA | ff_cold | extracted IP, DAC and shifters schematic |
 | power-down current at 85 C with vddd absent (own row) | at most 20 nA | 11.4 uA (missed, open) | ff_cold | extracted IP, DAC schematic |
 | phase error and wake-up in held mode (own rows) | 2 deg, 100 us | 0.87 deg, 38.9 us at ff_cold; no figure at the other corners (open) | ff_cold | extracted IP, DAC schematic |
 | model against transistors on f90 at code 128 (own row) | at most 4 % | 1.04 % | ss_hot | model against extracted IP |

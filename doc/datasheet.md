@@ -155,18 +155,20 @@ A search on the AC phase alone stops one or two codes low, because the zero-cros
 |---|---|---|---|
 | THD at f90, code 0 | -49.4 dBc | ss_cold | -40 dBc |
 | THD at f90, code 255 | -51.0 dBc | ss_cold | -40 dBc |
-| analog supply current, comparators off | 96.9 uA | tt | 120 uA |
-| power-down current at 85 C | 16.6 nA | ff_cold | 20 nA |
+| supply current, vdda and vddd, comparators off | 96.9 uA | tt | 120 uA |
+| power-down current at 85 C, vdda and vddd | 11.2 nA | ff_cold | 20 nA |
 | model against transistors, f90 at code 128 | 1.04 % | ss_hot | 4 % |
 | phase error at 20 kHz and wake-up across pd release | 0.87 deg, 38.9 us | ff_cold only | 2 deg, 100 us |
 
+The two supply rows are from `signoff sim signoff/epiqr.toml supply` on 2026-12-25, the others from the sign-off run.
+
 The held-mode tran bench stops in ngspice 2 to 3 ns into the pd release at tt, ss_hot and ss_cold (the reference's pnp again), so the held-mode wake-up is shown at ff_cold only and stays open. With vddd absent, the DAC's mode latch has no default state and may come up in held mode, where its clamps meet the pins' drivers (3.4 to 11.4 uA at 85 C in the supply bench). That too is open.
 
-Power-down figures in the benches include the 1 TOhm that ngspice puts from every node to ground (the fixture's rshunt, which the DAC's start needs): at ff_cold and 85 C the supply bench reads 16.4 nA with it and 10.8 nA without it, against 1.7 nA before the DAC and the input shifters were added.
+Power-down figures count vdda and vddd together and carry none of the current of ngspice's 1 TOhm shunts, which the supply bench takes off (in the held mode by subtracting the external mode's shunt current, which reads 0.11 to 0.14 nA high).
 
 ## Characteristics
 
-The table is from `signoff run signoff/epiqr.toml` in .ci/run on a clean clone on 2026-12-25 (SIGNOFF PASS), which runs every bench at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C) on the drawn core, bias block and comparators as extracted, and the 30 mismatch samples of the gain row at tt. The worst sample at the other corners is from `signoff sim signoff/epiqr.toml ac --corner CORNER`, which runs the samples at that corner, on 2026-12-25 with the same netlists. The phase-meter rows are from the logic, reset and flow benches of the same sign-off run.
+The table is from `signoff run signoff/epiqr.toml` in .ci/run on a clean clone on 2026-12-25 (SIGNOFF PASS), which runs every bench at tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C) on the drawn core, bias block and comparators as extracted, and the 30 mismatch samples of the gain row at tt. The worst sample at the other corners is from `signoff sim signoff/epiqr.toml ac --corner CORNER`, which runs the samples at that corner, on 2026-12-25 with the same netlists. The phase-meter rows are from the logic, reset and flow benches of the same sign-off run. The power-down row is from `signoff sim signoff/epiqr.toml supply` on 2026-12-25, with the control DAC and the input shifters on their schematics.
 
 | Parameter | Condition | tt | Worst | Limit |
 |---|---|---|---|---|
@@ -178,7 +180,7 @@ The table is from `signoff run signoff/epiqr.toml` in .ci/run on a clean clone o
 | phase error | 1 Vpp at 20 kHz, VCTRL set for 20 kHz | 0.70 deg | 1.15 deg (ss_cold) | at most 2 deg |
 | wake-up | pd release to phase within 2 deg | 38.4 us | 38.6 us (ss_cold) | at most 100 us |
 | supply current | active, comparators off | 92.5 uA | | at most 120 uA |
-| supply current | power-down, 85 C | | 1.70 nA (ff_cold) | at most 20 nA (stretch) |
+| supply current | power-down, 85 C, vdda and vddd | | 11.2 nA (ff_cold) | at most 20 nA (stretch) |
 | OTA loop phase margin | VCTRL = 40 and 400 mV | 82.0 deg | 80.8 deg (ff_cold) | at least 55 deg |
 | CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.6 deg | 73.5 deg (ff_cold) | at least 55 deg |
 | bias start-up | pd release and 1 ms supply ramp | 0.11 us | 0.11 us (ff_cold) | at most 20 us |
@@ -239,29 +241,29 @@ Supply rejection is from AC analysis with 1 V on vdda and the inputs at rest (`m
 | common mode | 126.5 mV | 45.0 dB | 26.3 dB | -0.2 dB |
 | common mode | 400 mV | 45.0 dB | 15.9 dB | -0.2 dB |
 
-Note that the output common mode follows vdda at high frequency. Its rejection falls from 45 dB at 1 kHz to none at 1 MHz, so a receiver that uses one output alone needs a clean vdda, while a differential receiver removes that ripple. vddd only feeds the comparator outputs and is not part of the signal path.
+Note that the output common mode follows vdda at high frequency. Its rejection falls from 45 dB at 1 kHz to none at 1 MHz, so a receiver that uses one output alone needs a clean vdda, while a differential receiver removes that ripple. vddd feeds the level shifters of the logic inputs and the comparator outputs, and is not part of the signal path.
 
 ## Output common mode and supply current
 
-The output common mode follows vcm, which the bias block makes from its beta multiplier, and so does the supply current. Both are read in the supply bench (benches/supply.sp) with the comparators off. The active figures are averages over the last 50 us of the active phase, and the power-down current over the 50 us before pd falls. The four corners are from `signoff sim signoff/epiqr.toml supply --corner CORNER` on 2026-12-25, which adds a run at 85 C for each corner for the power-down row, and gives the two 85 C rows below (at ss_cold it repeats ss_hot). The crossings are from `make crossings` (benches/crossings.toml) on 2026-12-24, which prints no 85 C run. Every row is on the drawn blocks as extracted.
+The output common mode follows vcm, which the bias block makes from its beta multiplier, and so does the supply current. Both are read in the supply bench (benches/supply.sp) with the comparators off, and every current counts vdda and vddd together. The active figures are averages over the last 50 us of the active phase. The power-down figures are the worse of code 0 and code 255, each averaged over 50 us, in the external mode and in the held mode; the held figures read 0.11 to 0.14 nA high (Control DAC and held mode), which is most of them in the cold. The corners are from `signoff sim signoff/epiqr.toml supply` on 2026-12-25, which gives tt and each corner taken to 85 C (at ss_cold that repeats ss_hot), and the same with `--corner ss_cold,ff_cold --at temp=-20`. The crossings are from `signoff sim benches/crossings.toml supply` on the same day. Every row is on the drawn blocks as extracted, with the control DAC and the input shifters on their schematics.
 
-| Corner | vcm | Output common mode | Active current | Power-down current |
-|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 0.897 V | 0.893 V | 92.5 uA | 0.020 nA |
-| ss_hot, 3.0 V, 85 C, wcs | 0.927 V | 0.924 V | 92.2 uA | 0.136 nA |
-| ss_cold, 3.0 V, -20 C, wcs | 0.933 V | 0.926 V | 73.1 uA | 0.0002 nA |
-| ff_cold, 3.6 V, -20 C, bcs | 0.868 V | 0.863 V | 97.7 uA | 0.230 nA |
-| tt at 85 C | 0.900 V | 0.899 V | 105.9 uA | 0.354 nA |
-| ff_cold at 85 C | 0.874 V | 0.874 V | 123.5 uA | 1.70 nA |
-| ss, 3.6 V, -20 C, wcs | 0.935 V | 0.929 V | 75.1 uA | 0.0003 nA |
-| ff, 3.0 V, 85 C, bcs | 0.872 V | 0.871 V | 121.0 uA | 1.01 nA |
-| sf, 3.0 V, 85 C | 0.928 V | 0.926 V | 106.6 uA | 0.487 nA |
-| fs, 3.6 V, -20 C | 0.873 V | 0.867 V | 83.6 uA | 0.001 nA |
-| tt, wcs passives | 0.873 V | 0.869 V | 79.3 uA | 0.020 nA |
-| ss, 3.0 V, 85 C, bcs | 0.993 V | 0.992 V | 128.7 uA | 0.136 nA |
-| ff, 3.6 V, -20 C, wcs | 0.824 V | 0.819 V | 71.1 uA | 0.230 nA |
+| Corner | vcm | Output common mode | Active current | Power-down, external | Power-down, held |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.897 V | 0.893 V | 92.6 uA | 0.157 nA | 0.283 nA |
+| ss_hot, 3.0 V, 85 C, wcs | 0.927 V | 0.924 V | 92.3 uA | 0.538 nA | 0.659 nA |
+| ss_cold, 3.0 V, -20 C, wcs | 0.933 V | 0.926 V | 73.3 uA | 0.0003 nA | 0.115 nA |
+| ff_cold, 3.6 V, -20 C, bcs | 0.868 V | 0.863 V | 98.0 uA | 1.98 nA | 2.12 nA |
+| tt at 85 C | 0.900 V | 0.899 V | 106.0 uA | 1.63 nA | 1.78 nA |
+| ff_cold at 85 C | 0.874 V | 0.874 V | 123.7 uA | 10.93 nA | 11.16 nA |
+| ss, 3.6 V, -20 C, wcs | 0.935 V | 0.929 V | 75.3 uA | 0.0011 nA | 0.139 nA |
+| ff, 3.0 V, 85 C, bcs | 0.872 V | 0.871 V | 121.1 uA | 5.15 nA | 5.34 nA |
+| sf, 3.0 V, 85 C | 0.928 V | 0.926 V | 106.8 uA | 2.08 nA | 2.23 nA |
+| fs, 3.6 V, -20 C | 0.873 V | 0.867 V | 83.8 uA | 0.0088 nA | 0.147 nA |
+| tt, wcs passives | 0.873 V | 0.869 V | 79.4 uA | 0.157 nA | 0.283 nA |
+| ss, 3.0 V, 85 C, bcs | 0.993 V | 0.992 V | 128.8 uA | 0.538 nA | 0.659 nA |
+| ff, 3.6 V, -20 C, wcs | 0.824 V | 0.819 V | 71.3 uA | 1.98 nA | 2.12 nA |
 
-The CMFB holds the output common mode within 7.2 mV of vcm everywhere, the largest offset being at ss_cold with the output below vcm. vcm itself spans 0.824 V (ff, -20 C, wcs) to 0.993 V (ss, 85 C, bcs). The active current reaches 128.7 uA at ss, 85 C with bcs resistors, and exceeds 120 uA also at ff, 3.0 V, 85 C (121.0 uA) and at ff_cold taken to 85 C (123.5 uA). The specification's 120 uA binds at typical only, where the current is 92.5 uA. The power-down current is specified at 85 C, where it is at most 1.70 nA (ff_cold) against the 20 nA stretch limit.
+The CMFB holds the output common mode within 7.1 mV of vcm everywhere, the largest offset being at ss_cold with the output below vcm. vcm itself spans 0.824 V (ff, -20 C, wcs) to 0.993 V (ss, 85 C, bcs). The active current reaches 128.8 uA at ss, 85 C with bcs resistors, and exceeds 120 uA also at ff, 3.0 V, 85 C (121.1 uA) and at ff_cold taken to 85 C (123.7 uA). The specification's 120 uA binds at typical only, where the current is 92.6 uA. The power-down current is specified at 85 C, where it is at most 11.2 nA (ff_cold, held power-down at code 255) against the 20 nA stretch limit. Of that, vddd draws under 0.2 nA.
 
 ## Test mode and phase meter
 
