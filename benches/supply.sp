@@ -8,7 +8,9 @@ vsrcn srcn incm 0
 vpd pd 0 pwl(0 {vddd} 150u {vddd} 150.01u 0)
 vcmp_en cmp_en 0 0
 
-.option method=gear reltol=1e-4
+* trtol = 1, as in the tran deck: without it the pd release at ff_cold
+* stopped ngspice on a too small timestep.
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 save i(vvdda) i(vvddd) v(outp) v(outn) v(vcm) v(vddd) v(vctrl_int) v(code7) v(code0)

@@ -10,8 +10,10 @@
 * pd takes a single pull-down against a weak pull-up instead: with no vddd
 * the pull-down is off and the IP reads power-down. The pull-up is the one
 * standing current, and it flows only while the IP is on.
-xmp_pdinv pd_b pd vddd vddd sg13_hv_pmos w=1u l=0.45u ng=1
-xmn_pdinv pd_b pd vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
+* The pd inverter is wide for a fast edge: at 1/0.3 um the held-mode pd
+* release at ff_cold stopped ngspice at the control DAC's pnp.
+xmp_pdinv pd_b pd vddd vddd sg13_hv_pmos w=4u l=0.45u ng=1
+xmn_pdinv pd_b pd vssa vssa sg13_hv_nmos w=1.2u l=0.45u ng=1
 xmn_pdon pd_w pd_b vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_pdweak pd_w vssa vdda vdda sg13_hv_pmos w=0.3u l=200u ng=1 $ about 150 nA, long like the bias block's pull-up
 xmp_pdbuf1 pd_wb pd_w vdda vdda sg13_hv_pmos w=0.6u l=0.5u ng=1

@@ -3,10 +3,11 @@
 .subckt shifter in out out_b vdda vddd vssa
 
 * input inverter on vddd
-* Thick oxide, because thin oxide leaks nanoamperes at ff and 85 C. The PMOS
-* gets only vddd of gate drive, 1.08 V at ss, so it is the wider.
-xmp_inv in_b in vddd vddd sg13_hv_pmos w=1u l=0.45u ng=1
-xmn_inv in_b in vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1
+* Thick oxide, because thin oxide leaks nanoamperes at ff and 85 C. Made
+* wide for an edge near the thin-oxide one: at 1/0.3 um the control DAC's
+* bench stopped ngspice at this latch at ff_cold.
+xmp_inv in_b in vddd vddd sg13_hv_pmos w=4u l=0.45u ng=1
+xmn_inv in_b in vssa vssa sg13_hv_nmos w=1.2u l=0.45u ng=1
 
 * cross-coupled pair
 * The hv pull-downs see only vddd of gate drive, 1.08 V at ss and -20 C, so

@@ -66,7 +66,7 @@ From `signoff run` of signoff/epiqr.toml (SIGNOFF OPEN: what fails is on signoff
 | phase error at 20 kHz, every corner | at most 2 deg | 1.12 deg | ss_cold | extracted IP |
 | wake-up | at most 100 us | 38.6 us | ss_cold | extracted IP |
 | active supply current | at most 120 uA | 92.6 uA | tt | extracted IP |
-| power-down current at 85 C (stretch) | at most 20 nA | 11.2 nA (held power-down, code 255) | ff_cold | extracted IP, DAC and shifters schematic |
+| power-down current at 85 C (stretch) | at most 20 nA | 11.4 nA (held power-down, code 255) | ff_cold | extracted IP, DAC and shifters schematic |
 | OTA loop phase margin | at least 55 deg | 80.8 deg | ff_cold | extracted IP |
 | CMFB loop phase margin | at least 55 deg | 73.5 deg | ff_cold | extracted IP |
 | bias start-up | at most 20 us | 0.11 us | ff_cold | extracted IP |
@@ -84,13 +84,13 @@ From `signoff run` of signoff/epiqr.toml (SIGNOFF OPEN: what fails is on signoff
 | control DAC monotonic, smallest step (own row) | above 0 | 0.336 mV; not run at ss_hot and ss_cold (open) | ff_cold | DAC schematic |
 | control DAC step as a share of f90 (own row) | at most 2 % | 1.50 %; not run at ss_hot and ss_cold (open) | tt | DAC schematic |
 | control DAC mean against 2.6 V (own row) | at most 100 mV | 282 mV (missed, open) | ff_cold | DAC schematic |
-| control DAC settling after a code change (own row) | at most 10 us | 10.3 us (missed, open) | tt | DAC schematic |
-| control DAC settling after pd release (own row) | at most 20 us | 29.9 us (missed, open) | ff_cold | DAC schematic |
+| control DAC settling after a code change (own row) | at most 10 us | 10.4 us (missed, open) | tt | DAC schematic |
+| control DAC settling after pd release (own row) | at most 20 us | 30.0 us (missed, open) | ff_cold | DAC schematic |
 | control DAC current (own row) | at most 8 uA | 4.66 uA; not run at ss_hot and ss_cold (open) | ff_cold | DAC schematic |
 | lock, trim search at 10, 20 and 40 kHz (own row) | at most 1 deg | 0.37 deg | tt | extracted IP, DAC schematic |
 | THD in held mode at codes 0 and 255 (own rows) | at most -40 dBc | -49.40 dBc | ss_cold | extracted IP, DAC schematic |
 | supply current in held mode (own row) | at most 120 uA | 96.9 uA | tt | extracted IP, DAC schematic |
-| power-down current at 85 C, held mode (own row) | at most 20 nA | 11.2 nA | ff_cold | extracted IP, DAC and shifters schematic |
+| power-down current at 85 C, held mode (own row) | at most 20 nA | 11.4 nA | ff_cold | extracted IP, DAC and shifters schematic |
 | power-down current at 85 C with vddd absent (own row) | at most 20 nA | 11.4 uA (missed, open) | ff_cold | extracted IP, DAC schematic |
 | phase error and wake-up in held mode (own rows) | 2 deg, 100 us | 0.87 deg, 38.9 us at ff_cold; no figure at the other corners (open) | ff_cold | extracted IP, DAC schematic |
 | model against transistors on f90 at code 128 (own row) | at most 4 % | 1.04 % | ss_hot | model against extracted IP |

@@ -132,8 +132,8 @@ Released to the DAC, the pins must be left undriven; they then show VCTRL, which
 | smallest step | 0.341 mV | not run | not run | 0.336 mV | above 0 |
 | largest step, share of f90 (V0 of a quad) | 1.50 % | not run | not run | 1.45 % | 2 % |
 | mean against 2.6 V, codes 0, 128, 255, vdda at the corner, 3.0 and 3.6 V | 6.1 mV | not run | not run | 282 mV | 100 mV |
-| settling to 0.1 step after a code change (0 and 255, 127 and 128) | 10.3 us | not run | not run | 8.7 us | 10 us |
-| settling after pd release, held mode | 24.8 us | not run | not run | 29.9 us | 20 us |
+| settling to 0.1 step after a code change (0 and 255, 127 and 128) | 10.4 us | not run | not run | 8.7 us | 10 us |
+| settling after pd release, held mode | 25.3 us | not run | not run | 30.0 us | 20 us |
 | current, on | 4.30 uA | not run | not run | 4.66 uA | 8 uA |
 
 These figures come from `signoff run signoff/epiqr.toml` on 2026-12-25 (the vdac bench, benches/vdac.sp, on the DAC's schematic into 6 pF per line). At ss_hot and ss_cold the bench stops in ngspice on a too small timestep at the reference's pnp during its code sweep (538 and 574 us into the run), so it gives no figures there. The mean at ff_cold, the code settling at tt and the release settling at tt and ff_cold miss their limits. These are open (signoff/pending) and the DAC is not yet fit for use at every corner. The transfer at tt, from `make vdac-plot`, is below.
@@ -156,7 +156,7 @@ A search on the AC phase alone stops one or two codes low, because the zero-cros
 | THD at f90, code 0 | -49.4 dBc | ss_cold | -40 dBc |
 | THD at f90, code 255 | -51.0 dBc | ss_cold | -40 dBc |
 | supply current, vdda and vddd, comparators off | 96.9 uA | tt | 120 uA |
-| power-down current at 85 C, vdda and vddd | 11.2 nA | ff_cold | 20 nA |
+| power-down current at 85 C, vdda and vddd | 11.4 nA | ff_cold | 20 nA |
 | model against transistors, f90 at code 128 | 1.04 % | ss_hot | 4 % |
 | phase error at 20 kHz and wake-up across pd release | 0.87 deg, 38.9 us | ff_cold only | 2 deg, 100 us |
 
@@ -180,7 +180,7 @@ The table is from `signoff run signoff/epiqr.toml` in .ci/run on a clean clone o
 | phase error | 1 Vpp at 20 kHz, VCTRL set for 20 kHz | 0.70 deg | 1.15 deg (ss_cold) | at most 2 deg |
 | wake-up | pd release to phase within 2 deg | 38.4 us | 38.6 us (ss_cold) | at most 100 us |
 | supply current | active, comparators off | 92.5 uA | | at most 120 uA |
-| supply current | power-down, 85 C, vdda and vddd | | 11.2 nA (ff_cold) | at most 20 nA (stretch) |
+| supply current | power-down, 85 C, vdda and vddd | | 11.4 nA (ff_cold) | at most 20 nA (stretch) |
 | OTA loop phase margin | VCTRL = 40 and 400 mV | 82.0 deg | 80.8 deg (ff_cold) | at least 55 deg |
 | CMFB loop phase margin | VCTRL = 40 and 400 mV | 75.6 deg | 73.5 deg (ff_cold) | at least 55 deg |
 | bias start-up | pd release and 1 ms supply ramp | 0.11 us | 0.11 us (ff_cold) | at most 20 us |
@@ -249,21 +249,21 @@ The output common mode follows vcm, which the bias block makes from its beta mul
 
 | Corner | vcm | Output common mode | Active current | Power-down, external | Power-down, held |
 |---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 0.897 V | 0.893 V | 92.6 uA | 0.157 nA | 0.283 nA |
-| ss_hot, 3.0 V, 85 C, wcs | 0.927 V | 0.924 V | 92.3 uA | 0.538 nA | 0.659 nA |
-| ss_cold, 3.0 V, -20 C, wcs | 0.933 V | 0.926 V | 73.3 uA | 0.0003 nA | 0.115 nA |
+| tt, 3.3 V, 27 C | 0.897 V | 0.893 V | 92.6 uA | 0.158 nA | 0.285 nA |
+| ss_hot, 3.0 V, 85 C, wcs | 0.927 V | 0.924 V | 92.3 uA | 0.567 nA | 0.689 nA |
+| ss_cold, 3.0 V, -20 C, wcs | 0.933 V | 0.926 V | 73.3 uA | 0.0004 nA | 0.115 nA |
 | ff_cold, 3.6 V, -20 C, bcs | 0.868 V | 0.863 V | 98.0 uA | 1.98 nA | 2.12 nA |
-| tt at 85 C | 0.900 V | 0.899 V | 106.0 uA | 1.63 nA | 1.78 nA |
-| ff_cold at 85 C | 0.874 V | 0.874 V | 123.7 uA | 10.93 nA | 11.16 nA |
+| tt at 85 C | 0.900 V | 0.899 V | 106.0 uA | 1.71 nA | 1.87 nA |
+| ff_cold at 85 C | 0.874 V | 0.874 V | 123.7 uA | 11.19 nA | 11.44 nA |
 | ss, 3.6 V, -20 C, wcs | 0.935 V | 0.929 V | 75.3 uA | 0.0011 nA | 0.139 nA |
-| ff, 3.0 V, 85 C, bcs | 0.872 V | 0.871 V | 121.1 uA | 5.15 nA | 5.34 nA |
-| sf, 3.0 V, 85 C | 0.928 V | 0.926 V | 106.8 uA | 2.08 nA | 2.23 nA |
+| ff, 3.0 V, 85 C, bcs | 0.872 V | 0.871 V | 121.1 uA | 5.41 nA | 5.61 nA |
+| sf, 3.0 V, 85 C | 0.928 V | 0.926 V | 106.8 uA | 2.22 nA | 2.38 nA |
 | fs, 3.6 V, -20 C | 0.873 V | 0.867 V | 83.8 uA | 0.0088 nA | 0.147 nA |
-| tt, wcs passives | 0.873 V | 0.869 V | 79.4 uA | 0.157 nA | 0.283 nA |
-| ss, 3.0 V, 85 C, bcs | 0.993 V | 0.992 V | 128.8 uA | 0.538 nA | 0.659 nA |
+| tt, wcs passives | 0.873 V | 0.869 V | 79.4 uA | 0.158 nA | 0.285 nA |
+| ss, 3.0 V, 85 C, bcs | 0.993 V | 0.992 V | 128.8 uA | 0.567 nA | 0.689 nA |
 | ff, 3.6 V, -20 C, wcs | 0.824 V | 0.819 V | 71.3 uA | 1.98 nA | 2.12 nA |
 
-The CMFB holds the output common mode within 7.1 mV of vcm everywhere, the largest offset being at ss_cold with the output below vcm. vcm itself spans 0.824 V (ff, -20 C, wcs) to 0.993 V (ss, 85 C, bcs). The active current reaches 128.8 uA at ss, 85 C with bcs resistors, and exceeds 120 uA also at ff, 3.0 V, 85 C (121.1 uA) and at ff_cold taken to 85 C (123.7 uA). The specification's 120 uA binds at typical only, where the current is 92.6 uA. The power-down current is specified at 85 C, where it is at most 11.2 nA (ff_cold, held power-down at code 255) against the 20 nA stretch limit. Of that, vddd draws under 0.2 nA.
+The CMFB holds the output common mode within 7.1 mV of vcm everywhere, the largest offset being at ss_cold with the output below vcm. vcm itself spans 0.824 V (ff, -20 C, wcs) to 0.993 V (ss, 85 C, bcs). The active current reaches 128.8 uA at ss, 85 C with bcs resistors, and exceeds 120 uA also at ff, 3.0 V, 85 C (121.1 uA) and at ff_cold taken to 85 C (123.7 uA). The specification's 120 uA binds at typical only, where the current is 92.6 uA. The power-down current is specified at 85 C, where it is at most 11.4 nA (ff_cold, held power-down at code 255) against the 20 nA stretch limit. Of that, vddd draws under 0.5 nA.
 
 ## Test mode and phase meter
 

@@ -142,6 +142,14 @@ With vddd absent, the supply bench found the DAC's cross-coupled vctrl_int latch
 
 ## Thin-oxide gates on vddd leaked in power-down
 
-The input inverter of each level shifter (the eight code bits, vctrl_int and the comparator enable) and the pd inverter and enable NOR of the input block were sg13_lv devices of minimum length on vddd. At ff and 85 C each such inverter leaks about 0.6 nA with its input low and 2.9 nA with it high, and the input block 7.1 nA with pd high. The supply bench averaged the vdda current alone and held the code at 128, so nothing showed it, while the power-down current that the specification limits counts every supply pin. Counted with vddd at ff_cold taken to 85 C, the IP drew 23.06 nA in power-down at code 0 and 41.24 nA at code 255, and 25.41 and 43.60 nA in held power-down, against 20 nA, of which vdda drew 10.76 to 10.85 nA (the supply bench with the shunts off in every case, `signoff sim signoff/epiqr.toml supply --corner ff_cold --at temp=85`, 2026-12-25). Every gate on vddd is now thick oxide (sg13_hv, 0.45 um long). The same run then gives 10.88 and 10.93 nA in power-down and 10.97 and 11.02 nA in held power-down, so vddd draws 0.18 nA at most. In benches/shifter_check.sp (one shifter and the input block at ff_cold taken to 85 C) the vddd current with pd high fell from 7.63 nA to 0.05 nA, and at ss_cold with vddd at 1.08 V the shifter's output still rises in 22.6 ns and falls in 7.7 ns (22.6 and 6.7 ns before).
+The input inverter of each level shifter (the eight code bits, vctrl_int and the comparator enable) and the pd inverter and enable NOR of the input block were sg13_lv devices of minimum length on vddd. At ff and 85 C each such inverter leaks about 0.6 nA with its input low and 2.9 nA with it high, and the input block 7.1 nA with pd high. The supply bench averaged the vdda current alone and held the code at 128, so nothing showed it, while the power-down current that the specification limits counts every supply pin. Counted with vddd at ff_cold taken to 85 C, the IP drew 23.06 nA in power-down at code 0 and 41.24 nA at code 255, and 25.41 and 43.60 nA in held power-down, against 20 nA, of which vdda drew 10.76 to 10.85 nA (the supply bench with the shunts off in every case, `signoff sim signoff/epiqr.toml supply --corner ff_cold --at temp=85`, 2026-12-25).
 
-The supply bench now reads vdda and vddd together, at codes 0 and 255, in the external and held modes. Two things about ngspice shaped it. At 85 C the fixture's 1 TOhm shunts carry several nanoamperes (16.6 nA from vdda at ff_cold against 10.8 nA without them), so they must come off, but without them the held-mode operating point failed Newton, gmin and source stepping at the 3.0 V, 85 C crossings (ff, sf and ss with bcs passives), with every gmin and pivtol tried; with the pins driven at the clamps' levels it failed too, and with vctrln driven at 1 V it converged. The held mode therefore runs with the shunts, and the external mode's shunt current at the same code is taken off. Against direct runs without the shunts at tt, ss_hot and ff_cold at 85 C this reads 0.11 to 0.14 nA high, and at ff_cold and 85 C the bench as kept gives 11.16 nA (held power-down, code 255). And Newton did not find the held-mode point at codes 254 and 255 at tt from the nodesets, with or without the shunts, nor did an `op` after raising one code pin start from the last solution, so each mode starts at code 0 and its code pins rise inside the transient.
+Three attempts were run, each a change to cells/shifter.sp and cells/inputs.sp:
+
+1. Thick oxide (sg13_hv, 0.45 um long), PMOS 1 um and NMOS 0.3 um. The same supply run gave 10.88 and 10.93 nA in power-down and 10.97 and 11.02 nA in held power-down. But in `signoff run` two listed misses got worse at ff_cold, where they had run with the thin-oxide gates: the control DAC's bench stopped on a too small timestep at the code7 shifter (694 us), and the held-mode tran bench at the DAC's pnp at the pd release. Not kept.
+2. Thin oxide 1 um long. In benches/shifter_check.sp (one shifter and the input block, ff_cold taken to 85 C) the vddd current with pd high rose from 7.63 to 20.19 nA, since gate tunnelling grows with the gate area. Not kept.
+3. Thick oxide with the shifter's input inverter and the pd inverter at 4 um and 1.2 um, for edges near the thin-oxide ones (2 um and 0.6 um mended the DAC's bench at ff_cold but not the held-mode tran). Kept. The DAC's bench at ff_cold gives its old figures again (0.336 mV, 8.71 us, 29.95 us), the held-mode tran at ff_cold 0.867 deg and 38.9 us, and at tt the DAC's settling is 10.41 and 25.34 us against 10.3 and 24.8 us. The supply bench gives 11.44 nA at ff_cold and 85 C (held power-down, code 255, vdda and vddd together). shifter_check reads 0.11 nA from vddd at ff_cold, 85 C with pd high, and at ss_cold with vddd at 1.08 V the shifter's output rises in 22.6 ns and falls in 7.3 ns (22.6 and 6.7 ns with thin oxide).
+
+With the third, the supply bench at ff_cold's own -20 C stopped on a too small timestep at the pd release, as the tran deck once had (design review, finding 39), so the supply deck runs with trtol = 1 as the tran deck does.
+
+The supply bench now reads vdda and vddd together, at codes 0 and 255, in the external and held modes. Two things about ngspice shaped it. At 85 C the fixture's 1 TOhm shunts carry several nanoamperes (16.6 nA from vdda at ff_cold against 10.8 nA without them), so they must come off, but without them the held-mode operating point failed Newton, gmin and source stepping at the 3.0 V, 85 C crossings (ff, sf and ss with bcs passives), with every gmin and pivtol tried; with the pins driven at the clamps' levels it failed too, and with vctrln driven at 1 V it converged. The held mode therefore runs with the shunts, and the external mode's shunt current at the same code is taken off. Against direct runs without the shunts at tt, ss_hot and ff_cold at 85 C this reads 0.11 to 0.14 nA high. And Newton did not find the held-mode point at codes 254 and 255 at tt from the nodesets, with or without the shunts, nor did an `op` after raising one code pin start from the last solution, so each mode starts at code 0 and its code pins rise inside the transient.
