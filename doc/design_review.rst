@@ -564,11 +564,11 @@ EPIQR gained its control DAC (cells/vdac.sp with select2, select16, vdac_fine an
    * - 22
      - servo_en reaches the enable glue through the input shifters; vctrl_int hands the lines from the pins to the DAC; in held power-down the lines are clamped to vdda and vssa.
      - ``supply`` and ``tran`` with vctrl_int = 1.
-     - Held-mode current 96.9 uA at tt and 11.4 nA in power-down at 85 C (ff_cold), vdda and vddd together. The held-mode tran bench stops in ngspice at the pd release at tt, ss_hot and ss_cold; at ff_cold it gives 0.87 deg and a 38.9 us wake-up (open).
+     - Held-mode current 96.9 uA at tt and 11.4 nA in power-down at 85 C (ff_cold), vdda and vddd together. The held-mode tran bench stops in ngspice at the pd release at tt; at ss_hot, ss_cold and ff_cold it gives at most 1.42 deg and a 41.5 us wake-up (open).
    * - 26
      - The servo's reset code is 128 (Vd about 121 mV); the held-mode clamps start every release from a Vd far above V0.
      - as 22.
-     - As 22; the wake-up in held mode is measured at ff_cold only.
+     - As 22; the wake-up in held mode is measured at every corner but tt.
    * - 28
      - Every logic input takes vddd levels through a level shifter. pd has a single pull-down against a weak pull-up, so it reads high without vddd.
      - ``supply`` with vddd and every logic input at 0 V; ``testmode`` driven at vddd levels.

@@ -92,14 +92,14 @@ From `signoff run` of signoff/epiqr.toml (SIGNOFF OPEN: what fails is on signoff
 | supply current in held mode (own row) | at most 120 uA | 96.9 uA | tt | extracted IP, DAC schematic |
 | power-down current at 85 C, held mode (own row) | at most 20 nA | 11.4 nA | ff_cold | extracted IP, DAC and shifters schematic |
 | power-down current at 85 C with vddd absent (own row) | at most 20 nA | 11.4 uA (missed, open) | ff_cold | extracted IP, DAC schematic |
-| phase error and wake-up in held mode (own rows) | 2 deg, 100 us | 0.87 deg, 38.9 us at ff_cold; no figure at the other corners (open) | ff_cold | extracted IP, DAC schematic |
+| phase error and wake-up in held mode (own rows) | 2 deg, 100 us | 1.42 deg, 41.5 us; no figure at tt (open) | ss_cold | extracted IP, DAC schematic |
 | model against transistors on f90 at code 128 (own row) | at most 4 % | 1.04 % | ss_hot | model against extracted IP |
 
 THD at 1 Vpp on the extracted IP, at 40 and 400 mV of control, is -53.58 and -55.47 dBc at tt, -54.80 and -56.46 dBc at ss_hot, -50.12 and -51.81 dBc at ss_cold and -52.65 and -54.75 dBc at ff_cold, so the -55 dBc stretch is met only at 400 mV at tt and ss_hot (same run).
 
 The drawn blocks measure 400.7 by 310 um (core, 0.124 mm2), 203.7 by 27.5 um (bias block, 5923 um2) and 34.0 by 51.0 um (one comparator, 1732 um2); their pictures and pin lists are in the datasheet (Layout). The blocks are not yet joined in one top cell. The planted faults are caught: the bias start-up opened in the schematic and the layout (spec:bias_startup), the C2 unit drawn 29.6 um where the design has 26.9 um (spec:gain_flat) and the phase meter's window closing on 63 periods (spec:logic_bench) in signoff/epiqr.toml, the control DAC's fine tree with its first select swapped (vdac_monotonic: a smallest step of -4.04 mV at tt, run by hand, since signoff cannot judge the fault while its row is open at ss_hot and ss_cold), and by LVS the core's open quad gate, the bias block's PMOS mirror gates left open and one half of the comparator's input pair cut off from inp, in the configuration of each block. signoff/pending lists what is open: the THD stretch, with its source and three recorded attempts (design review record, Distortion of the quads), the control DAC's rows that are missed or that its bench cannot yet simulate, the IP's current without vddd, the held-mode wake-up, and the servo logic, its closed loop with the transistors and the DAC's layout, which are not built yet (datasheet, Control DAC and held mode). The benches start the operating point from benches/nodeset.inc; the datasheet (Operating point in a chip-level run) gives those starting values for an integrator's own run, and the design review record (Operating points on the drawn blocks) why they are needed. The model's parameters, the way its bench reads them and its f90 against VCTRL at every corner are in the datasheet; `make model-params` writes the tt parameter file model/params_tt.txt. Noise, supply rejection (`make datasheet-noise`, `make datasheet-psrr`, benches/datasheet.toml) and the gain over the mismatch samples (`make mismatch-plot`) are datasheet runs outside CI. The crossings of the specification's ranges are run outside CI by `make crossings` (benches/crossings.toml on the drawn blocks, then the headroom deck on the schematic, since it reads devices by their schematic names); their table is in doc/design_review.rst.
 
-`.ci/run` on a clean clone of e5b3fa9, with an empty HOME, took 38 min 17 s on 8 cores on 2026-12-25, over the budget of 30 minutes: the control DAC's bench (2 ms of transient, about 8 minutes a corner) runs at four corners and again at each corner under its planted fault. The core, bias block and comparator ended SIGNOFF PASS and the epiqr rows SIGNOFF OPEN, but the run failed: in the faults check, the build of the c2_side_transposed fault's copy stopped because KLayout could not read the kit's PCell file bondpad_code.py (FileNotFoundError), which is present and was read by every other layout build of the run, so the fault was not judged. The same fault was caught in `signoff run signoff/epiqr.toml` in the working tree an hour earlier. The README's test command was not reached by that run; `make test` on the same clone with an empty HOME gave 354 passed. The input driver takes its common mode from the vcm pin in every bench. The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
+`.ci/run` on a clean clone of 6fabc65, with an empty HOME, took 74 min 12 s on 8 cores on 2026-12-25 and passed, far over the budget of 30 minutes: the control DAC's bench (2 ms of transient) runs at four corners and again at each corner under its planted fault, and at ss_cold it ran into signoff's 30-minute limit. The core, bias block and comparator ended SIGNOFF PASS, the epiqr rows SIGNOFF OPEN with everything that failed on signoff/pending, and `make test` gave 354 passed. The input driver takes its common mode from the vcm pin in every bench. The largest output load, the input common-mode tolerance and the control requirements are in the datasheet.
 
 ## Layout of the repository
 

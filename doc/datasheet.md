@@ -136,7 +136,7 @@ Released to the DAC, the pins must be left undriven; they then show VCTRL, which
 | settling after pd release, held mode | 25.3 us | not run | not run | 30.0 us | 20 us |
 | current, on | 4.30 uA | not run | not run | 4.66 uA | 8 uA |
 
-These figures come from `signoff run signoff/epiqr.toml` on 2026-12-25 (the vdac bench, benches/vdac.sp, on the DAC's schematic into 6 pF per line). At ss_hot and ss_cold the bench stops in ngspice on a too small timestep at the reference's pnp during its code sweep (538 and 574 us into the run), so it gives no figures there. The mean at ff_cold, the code settling at tt and the release settling at tt and ff_cold miss their limits. These are open (signoff/pending) and the DAC is not yet fit for use at every corner. The transfer at tt, from `make vdac-plot`, is below.
+These figures come from `signoff run signoff/epiqr.toml` on 2026-12-25 (the vdac bench, benches/vdac.sp, on the DAC's schematic into 6 pF per line). At ss_hot the bench stops in ngspice on a too small timestep at the reference's pnp during its code sweep (538 us into the run), and at ss_cold it did not finish within signoff's 30 minutes in the clean-clone CI run, so it gives no figures there. The mean at ff_cold, the code settling at tt and the release settling at tt and ff_cold miss their limits. These are open (signoff/pending) and the DAC is not yet fit for use at every corner. The transfer at tt, from `make vdac-plot`, is below.
 
 ![Control DAC transfer at tt](vdac_transfer.png)
 
@@ -158,11 +158,11 @@ A search on the AC phase alone stops one or two codes low, because the zero-cros
 | supply current, vdda and vddd, comparators off | 96.9 uA | tt | 120 uA |
 | power-down current at 85 C, vdda and vddd | 11.4 nA | ff_cold | 20 nA |
 | model against transistors, f90 at code 128 | 1.04 % | ss_hot | 4 % |
-| phase error at 20 kHz and wake-up across pd release | 0.87 deg, 38.9 us | ff_cold only | 2 deg, 100 us |
+| phase error at 20 kHz and wake-up across pd release | 1.42 deg, 41.5 us | ss_cold; no figure at tt | 2 deg, 100 us |
 
-The two supply rows are from `signoff sim signoff/epiqr.toml supply` on 2026-12-25, the others from the sign-off run.
+The two supply rows are from `signoff sim signoff/epiqr.toml supply` on 2026-12-25, the others from the sign-off run (the held-mode tran row from the clean-clone CI run of the same day).
 
-The held-mode tran bench stops in ngspice 2 to 3 ns into the pd release at tt, ss_hot and ss_cold (the reference's pnp again), so the held-mode wake-up is shown at ff_cold only and stays open. With vddd absent, the DAC's mode latch has no default state and may come up in held mode, where its clamps meet the pins' drivers (3.4 to 11.4 uA at 85 C in the supply bench). That too is open.
+The held-mode tran bench stops in ngspice 3 ns into the pd release at tt (the reference's pnp again), so the held-mode rows stay open. At ss_hot, ss_cold and ff_cold it gives 0.73, 1.42 and 0.87 deg and wake-ups of 36.5, 41.5 and 38.9 us. With vddd absent, the DAC's mode latch has no default state and may come up in held mode, where its clamps meet the pins' drivers (3.4 to 11.4 uA at 85 C in the supply bench). That too is open.
 
 Power-down figures count vdda and vddd together and carry none of the current of ngspice's 1 TOhm shunts, which the supply bench takes off (in the held mode by subtracting the external mode's shunt current, which reads 0.11 to 0.14 nA high).
 

@@ -134,7 +134,7 @@ With the DAC present but off, `signoff sim signoff/epiqr.toml tran --corner ff_c
 
 ## The DAC's pnp stops its own bench and the held-mode release
 
-The vdac bench stops on a too small timestep at the reference's pnp during the code sweep at ss_hot and ss_cold, and the held-mode tran bench at the pd release at tt, ss_hot and ss_cold. rshunt = 1e12 lets the DAC start alone and the held-mode supply bench run, but tighter truncation and tolerances, capacitors on the pnp emitters, slower enable edges inside the DAC (20 um long inverters) and off-state ties on the emitters did not mend every case. Those rows stay open (signoff/pending).
+The vdac bench stops on a too small timestep at the reference's pnp during the code sweep at ss_hot and ss_cold, and the held-mode tran bench at the pd release at tt, ss_hot and ss_cold. rshunt = 1e12 lets the DAC start alone and the held-mode supply bench run, but tighter truncation and tolerances, capacitors on the pnp emitters, slower enable edges inside the DAC (20 um long inverters) and off-state ties on the emitters did not mend every case. Those rows stay open (signoff/pending). With the thick-oxide input gates (Thin-oxide gates on vddd leaked in power-down) the held-mode release stops at tt only, and the vdac bench at ss_cold runs on past 574 us but did not finish within signoff's 30 minutes in the clean-clone CI run.
 
 ## The DAC's mode latch without vddd
 
